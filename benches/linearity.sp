@@ -1,0 +1,56 @@
+linearity: peak over charge for 0.5 to 4 fC against the 1 fC value
+.include board.sp
+.include ../cells/channel.sp
+.include ../cells/preamp.sp
+.include ../cells/shaper.sp
+.include ../cells/bias.sp
+.include ../cells/pulser.sp
+.include ../cells/preamp_core.sp
+.include ../cells/preamp_load.sp
+.include ../cells/shaper_cr.sp
+.include ../cells/shaper_lp.sp
+.include ../cells/threshold.sp
+.include ../cells/comparator.sp
+
+.param cdet=20p qin=1f
+
+vdd vdd 0 {vdd}
+xdut in hit vthp vthn vinj_hi vinj_lo strobe en vdd 0 channel
+.nodeset v(xdut.xbias.vbn)=0.67 v(xdut.xbias.vbp)=1.02
+xstrip in det strip
+iq 0 det pulse(0 {qin/2n} 1u 0.5n 0.5n 1.5n 10)
+xvthp vthp ref10k value={vdd/4+0.6}
+xvthn vthn ref10k value={vdd/4}
+xhi vinj_hi ref10k_dec value=0.5
+xlo vinj_lo ref10k_dec value=0.45
+vstrobe strobe_src 0 0
+rstrobe strobe_src strobe 50
+ven en_src 0 0
+ren en_src en 50
+xload hit vdd hitload
+
+.control
+save v(xdut.sho)
+let charges = vector(5)
+let charges[0] = 0.5
+let charges[1] = 1
+let charges[2] = 2
+let charges[3] = 3
+let charges[4] = 4
+let per_fc = vector(5)
+let index = 0
+foreach q 0.5f 1f 2f 3f 4f
+  alterparam qin=$q
+  reset
+  tran 0.1n 1.8u 0 0.5n
+  meas tran base avg v(xdut.sho) from=0.8u to=0.99u
+  meas tran peak max v(xdut.sho) from=1u to=1.6u
+  let per_fc[index] = (peak - base) / charges[index]
+  let index = index + 1
+end
+let deviation = abs(per_fc / per_fc[1] - 1) * 100
+let dev_pct = vecmax(deviation)
+let peak_4fc_mv = per_fc[4] * 4e3
+print dev_pct peak_4fc_mv
+.endc
+.end

@@ -1,0 +1,53 @@
+startup: bias from a 100 us supply ramp with every node at zero, against the operating point with the bias nodeset to its intended state
+.include board.sp
+.include ../cells/channel.sp
+.include ../cells/preamp.sp
+.include ../cells/shaper.sp
+.include ../cells/bias.sp
+.include ../cells/pulser.sp
+.include ../cells/preamp_core.sp
+.include ../cells/preamp_load.sp
+.include ../cells/shaper_cr.sp
+.include ../cells/shaper_lp.sp
+.include ../cells/threshold.sp
+.include ../cells/comparator.sp
+
+.param cdet=20p
+
+vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
+xdut in hit vthp vthn vinj_hi vinj_lo strobe en vdd 0 channel
+.nodeset v(xdut.xbias.vbn)=0.67 v(xdut.xbias.vbp)=1.02
+xstrip in det strip
+xvthp vthp ref10k value={vdd/4+0.1}
+xvthn vthn ref10k value={vdd/4}
+xhi vinj_hi ref10k_dec value=0.5
+xlo vinj_lo ref10k_dec value=0.45
+vstrobe strobe_src 0 0
+rstrobe strobe_src strobe 50
+ven en_src 0 0
+ren en_src en 50
+xload hit vdd hitload
+
+.control
+* the master current is the voltage across the core's resistor, so the ratio needs no resistor value
+op
+let intended = v(xdut.xbias.nrs)
+let vdd_90 = 0.9 * v(vdd)
+set intended = "$&intended"
+set vdd_90 = "$&vdd_90"
+print intended
+save v(vdd) v(xdut.xbias.nrs)
+tran 10n 120u 0 20n uic
+let ratio = v(xdut.xbias.nrs) / $intended
+meas tran t90 when v(vdd)=$vdd_90 rise=1
+meas tran iref_end avg v(xdut.xbias.nrs) from=115u to=120u
+let iref_ratio = iref_end / $intended
+let outside = abs(ratio - 1) gt 0.02
+let last_outside = vecmax(outside * time)
+let settle_us = (last_outside - t90) * 1e6
+if settle_us < 0
+  let settle_us = 0
+end
+print iref_ratio settle_us
+.endc
+.end

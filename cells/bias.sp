@@ -1,0 +1,53 @@
+.subckt bias VBL VREF_PRE IB_PRE IB_GF IB_SH1 IB_SH2 IB_THR IB_CMP VDD VSS
+* junction areas: ad = as = 0.29 w for one finger, pd = ps = 2 (w + 0.29)
+
+* constant-gm core, 10 uA at tt
+* gm of xn1 follows 1/r of xrs, so every rise and shaping time tracks res_high_po
+xp1 vbn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp2 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn1 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* k = 4 gives gm1 = 1/rs; four instances so their mismatch averages
+xn2a vbp vbn nrs VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn2b vbp vbn nrs VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn2c vbp vbn nrs VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn2d vbp vbn nrs VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* about 6.7 kohm
+xrs nrs VSS VSS sky130_fd_pr__res_high_po w=1 l=20
+* vbn decoupling, 2 pF
+xcbn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* start-up
+* xsp is a weak always-on pull-up of about 0.4 uA; once vbn is up, xss holds x low and xst is off
+xsp x VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xss x vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xst vbp x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* current outputs, sunk from each block's pmos diode
+* unit xn1 is 10/2 at 10 uA; 5.3/2 gives 5 uA after the narrow-width shift
+xoa IB_PRE vbn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xob IB_SH1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
+xoc IB_SH2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
+xod IB_THR vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
+xoe IB_CMP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
+* 1 uA for the reset transconductor: five wide devices in series, so no narrow-width error
+xof1 IB_GF vbn nf1 VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
+xof2 nf1 vbn nf2 VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
+xof3 nf2 vbn nf3 VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
+xof4 nf3 vbn nf4 VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
+xof5 nf4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
+
+* reference ladder, vdd/4 and 5 vdd/12
+* vbl and vref_pre are ratios of one poly string, so they hold over process and temperature
+* and follow the supply, which keeps the pfet_01v8_lvt pairs at vbl in saturation at 1.62 V
+xla VBL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=98
+xlb VREF_PRE VBL VSS sky130_fd_pr__res_high_po w=0.35 l=65
+xlc VDD VREF_PRE VSS sky130_fd_pr__res_high_po w=0.35 l=229
+* 5 pF on vbl, 2 pF on vref_pre
+xcbl VBL VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcrf VREF_PRE VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* wire estimates
+cw_vbl VBL VSS 50f
+cw_vref VREF_PRE VSS 30f
+cw_vbn vbn VSS 30f
+.ends bias

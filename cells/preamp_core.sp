@@ -1,0 +1,78 @@
+.subckt preamp_core IN FB OUT FOLD VCASP VREF_PRE IB_GF VDD VSS win=2500 lin=0.3 nfin=125
+
+* junction estimate for nf fingers with shared diffusion:
+* ad = as = 0.29*w*(nf+1)/(2*nf), pd = ps = (nf+1)*(w/nf+0.29)
+
+* input device
+* 2500/0.3 at 0.8 mA from make optimise (doc/optimise.csv): 1057 e at 20 pF, where the best
+* point of the whole box is 1030 e at 3000/0.3 and 0.9 mA and 2000/0.5 gives 1089 e. short l
+* wins because cgg, not the white noise, grows with l on these cards; beyond 2500 um the
+* curve is flat while the folding node gets heavier, and 0.9 mA would leave the plan's budget
+* for 2.5% less noise. the single device (2000/0.5) has rn near 85 ohm, twice 4kT(2/3)/gm,
+* and a 1/f corner near 2 MHz, inside the shaper's band
+xmin input_drain IN VSS VSS sky130_fd_pr__nfet_01v8 w={win} l={lin} nf={nfin}
++ ad={0.29*win*(nfin+1)/(2*nfin)} as={0.29*win*(nfin+1)/(2*nfin)}
++ pd={(nfin+1)*(win/nfin+0.29)} ps={(nfin+1)*(win/nfin+0.29)}
+
+* input cascode
+* without it the folding node swings 22 times the input and cgd of the input device
+* (0.5 pF) appears tenfold on IN, which halves the feedback factor and the crossover
+xmincas FOLD input_bias input_drain VSS sky130_fd_pr__nfet_01v8 w=400 l=0.25 nf=20
++ ad=60.9 as=60.9 pd=426.1 ps=426.1
+
+* input cascode bias
+* replica at the cascode's density over 0.3 V of resistor, which is then the input
+* device's drain voltage. the folding node swings about 28 times the input, and without
+* a large capacitance on this gate its coupling through cgd returns the miller effect
+xmibp input_bias_raw IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=32
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmibr input_bias_raw input_bias_raw input_bias_drop VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xribr input_bias_drop VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150
+* the replica's own noise reaches IN through cgd of the input device, fivefold on cf,
+* so its line is filtered at about 25 kHz
+xrib input_bias_raw input_bias VSS sky130_fd_pr__res_high_po w=0.35 l=400.8
+xcib VSS input_bias VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=20 m=4
++ ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* folding cascode
+* lvt because a standard pfet at 40 uA needs vsg near 1.05 V, which would push vcasp to
+* ground at 1.62 V. l=1 for gm/gds near 55, which sets the open-loop gain
+xmcas OUT VCASP FOLD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4
++ ad=14.5 as=14.5 pd=101.5 ps=101.5
+
+* feedback capacitor, bottom plate on the output
+xcf FB OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+
+* reset transconductor
+* the 1 uA reference is divided by about 100 so that the pair runs in weak inversion near
+* 5 nA a side, which gives gm near 0.13 uS (cf/gf about 0.75 us) with shot noise only.
+* the tail is a stack of five unit devices against 16 in parallel in the diode, which holds
+* the ratio within 3% over process and temperature where a single long device moves 2x
+xmgfref IB_GF IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=16
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgftail1 gf_stack1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgftail2 gf_stack2 IB_GF gf_stack1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgftail3 gf_stack3 IB_GF gf_stack2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgftail4 gf_stack4 IB_GF gf_stack3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgftail5 tail IB_GF gf_stack4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgfa gf_mirror OUT tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgfb FB VREF_PRE tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgfm gf_mirror gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmgfo FB gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire estimates
+cw_in IN VSS 50f
+cw_fold FOLD VSS 30f
+cw_out OUT VSS 10f
+
+.ends preamp_core
