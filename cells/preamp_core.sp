@@ -1,22 +1,24 @@
-.subckt preamp_core IN FB OUT FOLD VCASP VREF_PRE IB_GF VDD VSS win=2500 lin=0.3 nfin=125
+.subckt preamp_core IN FB OUT FOLD VCASP VREF_PRE IB_GF VDD VSS win=1500 lin=0.4 nfin=75
 
 * junction estimate for nf fingers with shared diffusion:
 * ad = as = 0.29*w*(nf+1)/(2*nf), pd = ps = (nf+1)*(w/nf+0.29)
 
 * input device
-* 2500/0.3 at 0.8 mA from make optimise (doc/optimise.csv): 1057 e at 20 pF, where the best
-* point of the whole box is 1030 e at 3000/0.3 and 0.9 mA and 2000/0.5 gives 1089 e. short l
-* wins because cgg, not the white noise, grows with l on these cards; beyond 2500 um the
-* curve is flat while the folding node gets heavier, and 0.9 mA would leave the plan's budget
-* for 2.5% less noise. the single device (2000/0.5) has rn near 85 ohm, twice 4kT(2/3)/gm,
-* and a 1/f corner near 2 MHz, inside the shaper's band
-xmin input_drain IN VSS VSS sky130_fd_pr__nfet_01v8 w={win} l={lin} nf={nfin}
+* nfet_01v8_lvt 1500/0.4 at isrc = 0.8 mA (0.75 mA in the device at tt), from make optimise (doc/optimise.csv, tt, 20 pF): 822 e.
+* the flavour decides it: nfet_01v8's card has a flicker exponent of 0.84 and a 1/f corner
+* near 2 MHz, inside the shaper's band, and its best point in the box is 1027 e (3000/0.3,
+* 0.9 mA); the lvt card's exponent is 1.2 and its corner near 25 kHz (doc/device_noise.txt).
+* with little 1/f left, white noise and capacitive matching set w: 1000 to 2000 um lie within
+* 2% at 20 pF, 1500 is within 2% of the best at 10 and 30 pF too. l=0.4 is the shortest above
+* the lvt minimum of 0.35 (0.35 gives 2% less). 0.9 mA would give 3% less noise for 0.18 mW
+* above the plan's budget. the ENC margin rests on the lvt card's flicker fit
+xmin input_drain IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} nf={nfin}
 + ad={0.29*win*(nfin+1)/(2*nfin)} as={0.29*win*(nfin+1)/(2*nfin)}
 + pd={(nfin+1)*(win/nfin+0.29)} ps={(nfin+1)*(win/nfin+0.29)}
 
 * input cascode
 * without it the folding node swings 22 times the input and cgd of the input device
-* (0.5 pF) appears tenfold on IN, which halves the feedback factor and the crossover
+* appears tenfold on IN, which lowers the feedback factor and the crossover
 xmincas FOLD input_bias input_drain VSS sky130_fd_pr__nfet_01v8 w=400 l=0.25 nf=20
 + ad=60.9 as=60.9 pd=426.1 ps=426.1
 

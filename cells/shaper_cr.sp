@@ -18,9 +18,12 @@ xmtail tail IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=5.22 as=5.22
 xmsource OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=4.06 as=4.06 pd=30.03 ps=30.03
 
 * input pair
-* wide and near weak inversion for gm (310 uS) and low white noise, bodies on tail
-xminv mirror AIN tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=13 as=13 pd=92.61 ps=92.61
-xmnon first VBL tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=13 as=13 pd=92.61 ps=92.61
+* wide and near weak inversion for gm (310 uS) and low white noise, bodies on tail.
+* 160 um2 a device: this offset reaches the baseline twice through stage 2's gain, and
+* pfet_01v8_lvt mismatch is 10.9 mV um, so 80/0.5 gave 2.4 mV rms for the pair and the
+* threshold dispersion 509 e; at 160/0.5 the dispersion is 412 e (30 samples, tt)
+xminv mirror AIN tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=24.65 as=24.65 pd=174.93 ps=174.93
+xmnon first VBL tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=24.65 as=24.65 pd=174.93 ps=174.93
 
 * mirror load
 * lvt with a low vgs (0.59 V) so that the pair keeps 0.3 V of drain headroom

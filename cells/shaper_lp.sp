@@ -29,8 +29,11 @@ xmsource OUT IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=4.06 as=4.0
 xmtail_ref tail_ref IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 
 * input pair
-xminv mirror AIN tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=10.1 as=10.1 pd=72.03 ps=72.03
-xmnon first pos tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=10.1 as=10.1 pd=72.03 ps=72.03
+* 60 um2 a device: its offset reaches the output with the stage's gain of 2; at 30 um2 it
+* was the baseline's largest term (6.4 mV rms at the output). the loop keeps the pair's
+* gate-source voltage small, so the wider gates barely load pos
+xminv mirror AIN tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
+xmnon first pos tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
 
 * mirror load
 xmmirror mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
@@ -44,9 +47,11 @@ xmsink OUT first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.9 as=2.9
 xcc first OUT sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * reference follower
-* long wide mirror keeps the two drains close in voltage, so ref sits 2 mV above VBL
-xmref_in ref_mirror VBL tail_ref tail_ref sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-xmref_out ref ref tail_ref tail_ref sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+* long wide mirror keeps the two drains close in voltage, so ref sits 2 mV above VBL.
+* the pair is 80 um2 a device (was 20, 3 mV rms of ref against VBL): ref enters the
+* output with gain 1 and carries no signal, so its speed does not matter
+xmref_in ref_mirror VBL tail_ref tail_ref sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
+xmref_out ref ref tail_ref tail_ref sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
 xmref_mirror ref_mirror ref_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=2.17 as=2.17 pd=15.87 ps=15.87
 xmref_sink ref ref_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=2.17 as=2.17 pd=15.87 ps=15.87
 xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7

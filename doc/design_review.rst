@@ -20,12 +20,12 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R2
      - The ENC budget used textbook noise; SKY130's cards give about 1000 e at 1500/0.45 and 500 uA, which fails the row.
      - high
-     - One device's .noise first (optimise/device_noise.sp: Rn about 85 ohm at 2000/0.5 and 0.8 mA, twice 4kT(2/3)/gm, 1/f corner near 2 MHz), then `make optimise` over W 1000 to 3000 um, L 0.3 to 1.0 um, 0.4 to 0.9 mA at 10, 20 and 30 pF with the real shaper.
-     - `make optimise` (doc/optimise.csv, doc/enc_vs_w.png); noise bench at every corner in signoff run: 1057 e at tt and 1111 e at ff_hot, so the row is still missed and stands in signoff/pending.
+     - One device's .noise first (optimise/device_noise.sp: nfet_01v8 at 2000/0.5 and 0.8 mA has Rn about 85 ohm, twice 4kT(2/3)/gm, and a 1/f corner near 2 MHz; nfet_01v8_lvt has a corner near 25 kHz), then `make optimise` over both NMOS flavours, W 1000 to 3000 um, L 0.3 (lvt 0.35) to 1.0 um, 0.4 to 0.9 mA at 10, 20 and 30 pF with the real shaper. The best nfet_01v8 gives 1027 e at 20 pF; the input device is nfet_01v8_lvt 1500/0.4 at 0.8 mA, 822 e. The margin rests on the lvt card's flicker fit (exponent 1.2 against 0.84), for which no silicon data was read here.
+     - `make optimise` (doc/optimise.csv, doc/enc_vs_w.png); noise bench at every corner in signoff run: 822 e at tt, 871 e at ff_hot on the schematic. The extracted preamplifier core that the row names is not drawn yet.
    * - R3
      - 10 mV/fC x 44 x 0.271 leaves out the preamplifier rise, the reset decay, finite gain and Cf spread: about 93 mV/fC at tt and 81 at ss_cold.
      - high
-     - Shaper gain and time constants set on the simulated chain: 118.9 mV/fC and 89.4 ns at tt, 95.7 mV/fC at ss_cold, 142.9 mV/fC at ff_hot. Preamplifier open-loop gain 88 dB (loop bench, a0_db, tt).
+     - Shaper gain and time constants set on the simulated chain: 120.3 mV/fC and 88.9 ns at tt, 97.0 mV/fC at ss_cold, 143.2 mV/fC at ff_hot. Preamplifier open-loop gain 88 dB (loop bench, a0_db, tt).
      - pulse and loop benches at every corner in signoff run.
    * - R4
      - The planned shaper was CR-RC, with peaking moving from 61 to 80 ns with the strip and 57 ns at ff_hot.
@@ -55,7 +55,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R9
      - Passive spread of 0.75 to 1.25 on every RC product gives 64 to 65.5 ns at ff_hot from an 85 ns typical.
      - medium
-     - Typical peaking 89.4 ns, inside the 88 to 94 ns target; 72.9 ns at ff_hot and 108.9 ns at ss_cold.
+     - Typical peaking 88.9 ns, inside the 88 to 94 ns target; 71.9 ns at ff_hot and 108.4 ns at ss_cold.
      - pulse bench at ff_hot in signoff run; the crossing of fast transistors with low passives at 1.62 V not yet run.
    * - R10
      - Slow-ramp trip points cost about 20 us of transient a mismatch sample, and 30 samples run.

@@ -2,13 +2,16 @@
 """Input-device sweep: ENC from .noise of the preamplifier with the real shaper, at tt.
 
 Writes doc/optimise.csv and doc/enc_vs_w.png. Runs are plain ngspice decks in build/optimise,
-one thread each, several at a time.
+one thread each, several at a time. Both NMOS flavours of the kit's 1.8 V devices are swept:
+for each point a copy of cells/preamp_core.sp with the input device's model set to the flavour
+is written into the point's folder, and the other cells are the project's own.
 """
 
 import argparse
 import csv
 import itertools
 import os
+import re
 import shlex
 import subprocess
 import sys
@@ -20,10 +23,13 @@ from enc import ELECTRONS_PER_FC, integrate, read_peak  # noqa: E402
 from wrdata import DataError, read  # noqa: E402
 
 WIDTHS = [1000, 1500, 2000, 2500, 3000]
-LENGTHS = [0.3, 0.5, 0.7, 1.0]
+# the lvt device's shortest drawn length is 0.35 um, so its lengths start there; 0.4 is the
+# shortest above that minimum
+LENGTHS = {"nfet_01v8": [0.3, 0.5, 0.7, 1.0], "nfet_01v8_lvt": [0.35, 0.4, 0.5, 0.7, 1.0]}
+INPUT_DEVICE = re.compile(r"^xmin input_drain IN VSS VSS sky130_fd_pr__nfet_01v8(_lvt)? ", re.M)
 CURRENTS = [0.4e-3, 0.6e-3, 0.8e-3, 0.9e-3]
 STRIPS = ["10p", "20p", "30p"]
-CELLS = ["bias", "pulser", "preamp_core", "preamp_load", "preamp", "shaper_cr", "shaper_lp", "shaper",
+CELLS = ["bias", "pulser", "preamp_load", "preamp", "shaper_cr", "shaper_lp", "shaper",
          "threshold", "comparator"]
 
 DECK = """* input-device sweep point
@@ -78,17 +84,30 @@ echo "peak_1fc $&pk" > peak_{strip}.txt
 """
 
 
-def point_folder(width, length, current):
-    return os.path.join(ROOT, "build", "optimise", f"w{width}_l{length}_i{current * 1e6:.0f}u")
+def point_folder(device, width, length, current):
+    return os.path.join(ROOT, "build", "optimise", f"{device}_w{width}_l{length}_i{current * 1e6:.0f}u")
 
 
-def write_deck(width, length, current):
-    folder = point_folder(width, length, current)
+def core_copy(device, folder):
+    """cells/preamp_core.sp with the input device's model set to one flavour."""
+    with open(os.path.join(ROOT, "cells", "preamp_core.sp")) as handle:
+        text = handle.read()
+    text, count = INPUT_DEVICE.subn(f"xmin input_drain IN VSS VSS sky130_fd_pr__{device} ", text)
+    if count != 1:
+        raise SystemExit("cells/preamp_core.sp: the input device xmin is not found once")
+    path = os.path.join(folder, "preamp_core.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def write_deck(device, width, length, current):
+    folder = point_folder(device, width, length, current)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
-    includes = "\n".join(f".include {ROOT}/cells/{cell}.sp" for cell in CELLS)
+    includes = "\n".join([f".include {core_copy(device, folder)}"] + [f".include {ROOT}/cells/{cell}.sp" for cell in CELLS])
     runs = "".join(RUN.format(strip=strip) for strip in STRIPS)
     cells_hd = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     deck = DECK.format(models=models, cells_hd=cells_hd, includes=includes, root=ROOT, width=width, length=length,
@@ -100,13 +119,13 @@ def write_deck(width, length, current):
 
 
 def simulate(point):
-    width, length, current = point
-    folder = write_deck(width, length, current)
+    device, width, length, current = point
+    folder = write_deck(device, width, length, current)
     with open(os.path.join(folder, "run.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     rows = []
     for strip in STRIPS:
-        row = {"width_um": width, "length_um": length, "current_ma": current * 1e3, "cdet_pf": strip[:-1]}
+        row = {"device": device, "width_um": width, "length_um": length, "current_ma": current * 1e3, "cdet_pf": strip[:-1]}
         try:
             if result.returncode != 0:
                 raise DataError(f"ngspice exit {result.returncode}")
@@ -129,22 +148,24 @@ def plot(rows, path):
     import matplotlib.pyplot as plt
 
     good = [row for row in rows if row["status"] == "ok"]
-    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
-    for strip, marker in zip(STRIPS, "osd"):
-        chosen = [row for row in good if row["cdet_pf"] == strip[:-1]]
-        best = {}
-        for row in chosen:
-            key = row["width_um"]
-            if key not in best or float(row["enc_e"]) < float(best[key]["enc_e"]):
-                best[key] = row
-        widths = sorted(best)
-        axes.plot(widths, [float(best[w]["enc_e"]) for w in widths], marker=marker, label=f"Cd = {strip[:-1]} pF")
+    figure, axes = plt.subplots(figsize=(5.5, 3.8), dpi=110)
+    for device, style in zip(LENGTHS, ["--", "-"]):
+        for strip, marker, colour in zip(STRIPS, "osd", ["C0", "C1", "C2"]):
+            chosen = [row for row in good if row["cdet_pf"] == strip[:-1] and row["device"] == device]
+            best = {}
+            for row in chosen:
+                key = row["width_um"]
+                if key not in best or float(row["enc_e"]) < float(best[key]["enc_e"]):
+                    best[key] = row
+            widths = sorted(best)
+            axes.plot(widths, [float(best[w]["enc_e"]) for w in widths], linestyle=style, marker=marker,
+                      color=colour, label=f"{device}, Cd = {strip[:-1]} pF")
     axes.axhline(1000, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("input device W (um), best L and current at each W")
     axes.set_ylabel("ENC (e rms)")
     axes.set_title("Preamplifier with shaper, .noise at tt (schematic)")
     axes.grid(True, linewidth=0.3)
-    axes.legend()
+    axes.legend(fontsize=6.5, ncol=2)
     figure.tight_layout()
     figure.savefig(path)
 
@@ -156,7 +177,8 @@ def main():
     parser.add_argument("--png", default=os.path.join(ROOT, "doc", "enc_vs_w.png"))
     arguments = parser.parse_args()
 
-    points = list(itertools.product(WIDTHS, LENGTHS, CURRENTS))
+    points = [(device, width, length, current) for device, lengths in LENGTHS.items()
+              for width, length, current in itertools.product(WIDTHS, lengths, CURRENTS)]
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         rows = [row for rows in pool.map(simulate, points) for row in rows]
 

@@ -25,24 +25,24 @@ Every figure below is from the schematic (no layout is drawn yet), from one run 
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| ENC at 20 pF (.noise) | at most 1000 e | 1057 | 928 | 1111 | missed (pending) |
-| ENC at 20 pF, stretch | at most 800 e | 1057 | 928 | 1111 | missed (stretch) |
-| Charge sensitivity | 90 to 150 mV/fC | 118.9 | 95.7 | 142.9 | met |
-| Peaking time | 65 to 125 ns | 89.4 | 108.9 | 72.9 | met |
-| Linearity 0.5 to 4 fC, stretch | at most 3 % | 4.19 | 3.31 | 0.84 | missed (stretch) |
-| Threshold dispersion, 30 mismatch samples | at most 500 e rms | 509 | not run | not run | missed (pending) |
-| Preamplifier phase margin, 10 / 20 / 30 pF | at least 55 deg | 114.2 / 85.9 / 74.9 | 117.2 / 104.5 / 84.7 | 113.7 / 83.7 / 74.0 | met |
-| Shaper phase margin, worst stage | at least 55 deg | 60.4 | 62.9 | 59.8 | met |
+| ENC at 20 pF (.noise) | at most 1000 e | 822 | 715 | 871 | met on the schematic; the row asks for the extracted preamplifier core, not drawn yet |
+| ENC at 20 pF, stretch | at most 800 e | 822 | 715 | 871 | missed (stretch) |
+| Charge sensitivity | 90 to 150 mV/fC | 120.3 | 97.0 | 143.2 | met |
+| Peaking time | 65 to 125 ns | 88.9 | 108.4 | 71.9 | met |
+| Linearity 0.5 to 4 fC, stretch | at most 3 % | 3.99 | 3.14 | 0.99 | missed (stretch) |
+| Threshold dispersion, 30 mismatch samples | at most 500 e rms | 370 | not a row | not a row | met |
+| Preamplifier phase margin, 10 / 20 / 30 pF | at least 55 deg | 113.5 / 90.7 / 75.6 | 117.3 / 119.7 / 85.5 | 112.1 / 88.8 / 76.1 | met |
+| Shaper phase margin, worst stage | at least 55 deg | 59.5 | 61.3 | 58.4 | met |
 | Bias current after start-up over intended | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
 | Bias settling after 90% of supply | at most 10 us | 1.09 | 2.51 | 0 (settled before) | met |
-| Test-mode sensitivity against external charge | within 10 % | 1.29 | 0.81 | 1.06 | met |
+| Test-mode sensitivity against external charge | within 10 % | 1.24 | 0.85 | 1.02 | met |
 | Idle power | at most 2.5 mW at tt | 1.89 | not a row | not a row | met |
 | Hits for eight 2 fC, threshold 0.8 fC | 8 | 8 | 8 | 8 | met |
 | Hits for eight 0.4 fC, threshold 0.8 fC | 0 | 0 | 0 | 0 | met |
 | Model against transistors, 3 fC | within 5 % | not built | | | pending |
 | Sequencer bench, reset test, flow and slack | see the specification | not built | | | pending |
 
-The input device (2500/0.3 um at 0.8 mA) was chosen by `make optimise` (doc/optimise.csv and doc/enc_vs_w.png, schematic, tt); see cells/preamp_core.sp for the reason beside the device.
+The input device, an nfet_01v8_lvt of 1500/0.4 um at 0.8 mA, was chosen by `make optimise` (doc/optimise.csv and doc/enc_vs_w.png, schematic, tt, 1.8 V, 27 C): 822 e at 20 pF, where the best nfet_01v8 in the same box gives 1027 e. The reason stands beside the device in cells/preamp_core.sp.
 
 ## Commands
 
@@ -50,7 +50,7 @@ The input device (2500/0.3 um at 0.8 mA) was chosen by `make optimise` (doc/opti
     make test       # everything CI runs: unit tests, signoff run signoff/channel.toml whole, then signoff/pending
     make optimise   # the input-device noise sweep (not in CI): doc/optimise.csv, doc/enc_vs_w.png
 
-`make test` needs ngspice and the SKY130 kit under PDK_ROOT, Python 3 with pytest and numpy, and `signoff`, the sign-off command installed on the machine, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints; it is not a sign-off.
+`make test` needs ngspice and the SKY130 kit under PDK_ROOT, Python 3 with pytest and numpy (`make optimise` also matplotlib), and `signoff`, the sign-off command installed on the machine, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints; it is not a sign-off.
 
 ## Benches
 
@@ -58,15 +58,15 @@ Plain ngspice decks under benches/; each instantiates the channel with the strip
 
 | Bench | Figures | Step / maximum step | CPU at tt |
 |---|---|---|---|
-| pulse | gain_mv_fc, tpeak_ns, tail Vds of each pair at VBL | 0.1 ns / 0.5 ns | 3.0 s |
-| noise | enc_e (post: model/enc.py), noise_rms_uv | .noise 100 Hz to 1 GHz; 0.1 ns / 0.5 ns | 3.3 s |
-| loop | pm_deg, crossover (post: model/loopgain.py), at 10, 20, 30 pF | .ac | 1.0 s each strip |
-| shaper_loop | pm_deg of both shaper stages (post: model/loopgain.py) | .ac | 1.5 s |
-| threshold | offset_e, trip points, 2 us-pulse gain | 1 ns / 5 ns | 3.8 s each sample |
-| startup | iref_ratio, settle_us | 10 ns / 20 ns | 4.0 s |
-| testmode | err_pct, plate_settle_ns | 0.1 ns / 0.5 ns | 15.4 s |
+| pulse | gain_mv_fc, tpeak_ns, tail Vds of each pair at VBL | 0.1 ns / 0.5 ns | 3.3 s |
+| noise | enc_e (post: model/enc.py), noise_rms_uv | .noise 100 Hz to 1 GHz; 0.1 ns / 0.5 ns | 3.9 s |
+| loop | pm_deg, crossover (post: model/loopgain.py), at 10, 20, 30 pF | .ac | 0.9 s each strip |
+| shaper_loop | pm_deg of both shaper stages (post: model/loopgain.py) | .ac | 1.4 s |
+| threshold | offset_e, trip points, 2 us-pulse gain | 1 ns / 5 ns | 3.9 s each sample |
+| startup | iref_ratio, settle_us | 10 ns / 20 ns | 4.5 s |
+| testmode | err_pct, plate_settle_ns | 0.1 ns / 0.5 ns | 15.7 s |
 | power | power_mw | 1 ns / 10 ns | 0.9 s |
-| hits | fired_2fc, fired_0p4fc | 0.1 ns / 0.5 ns | 24.9 s |
+| hits | fired_2fc, fired_0p4fc | 0.1 ns / 0.5 ns | 24.5 s |
 | linearity | dev_pct | 0.1 ns / 0.5 ns, one run a charge | 12.1 s |
 
 ## Layout of the project

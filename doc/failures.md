@@ -20,7 +20,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **Baseline 29 mV low.** The follower that makes the second stage's local copy of VBL had mirror drains 0.3 V apart and its pair near triode, so its output sat 30 mV high. Fix: a wide, long lvt mirror; the copy is within 2 mV of VBL.
 
-**Peaking 112 ns and 132 mV/fC with the real preamplifier.** The shaper was first tuned on a stand-in preamplifier with a 14 ns rise. The real preamplifier's loop crosses over at 8 MHz with a 20 pF strip, a slower rise, once its filter capacitors worked. Fix: the Sallen-Key resistors 199 to 136 um, R2 731 to 500 um and C2 from 4.85 to 5.32 um square; 117.0 mV/fC and 90.4 ns with the 2000/0.5 input device, 118.9 mV/fC and 89.4 ns once `make optimise` had set it to 2500/0.3 (signoff run, tt).
+**Peaking 112 ns and 132 mV/fC with the real preamplifier.** The shaper was first tuned on a stand-in preamplifier with a 14 ns rise. The real preamplifier's loop crosses over at 8 MHz with a 20 pF strip, a slower rise, once its filter capacitors worked. Fix: the Sallen-Key resistors 199 to 136 um, R2 731 to 500 um and C2 from 4.85 to 5.32 um square; 117.0 mV/fC and 90.4 ns with the 2000/0.5 input device, 118.9 mV/fC and 89.4 ns with 2500/0.3, and 120.3 mV/fC and 88.9 ns with the final nfet_01v8_lvt 1500/0.4 (signoff run, tt), with no change to the shaper.
 
 **Shaper phase margin of 52 degrees.** With the real preamplifier driving it and the threshold circuit loading it, the second stage's loop crossed over at 67 MHz with 52 degrees. Fix: its Miller capacitor from 7.6 to 9.5 um square and the first stage's from 5.75 to 6.8 um square; 67.6 and 60.5 degrees.
 
@@ -33,3 +33,9 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 ## Optimisation sweep
 
 **The same ENC at 10, 20 and 30 pF.** The first run of optimise/sweep.py gave the 10 pF figure for all three strips. It ran the three strips in one ngspice session, and each `noise` command left its plot behind; the post step read the first noise plot, not the newest. Fix: `destroy all` before each strip, so that the only noise plot is the one just made. The sweep was run again whole (240 points, none failed).
+
+**ENC of 1057 e at tt and 1111 e at ff_hot.** With the filters working, the first whole signoff run still missed the row (at most 1000 e at the worst corner). The noise bench's per-device contributions put 86% of the output noise power in the input device, a third of it flicker noise, and 4% in the strip's 10 ohm. Three steps were taken. First, `make optimise` over nfet_01v8 alone: its best point in the box is 1027 e at tt (3000/0.3, 0.9 mA), so no size of that device meets the row. Second, more current: 1.1 mA in the input branch, beyond the plan's 2.0 mW, gave 992 e at tt and 1033 e at ff_hot, still missed. Third, the other NMOS flavour: nfet_01v8's card has a flicker exponent of 0.84 (a 1/f corner near 2 MHz, inside the shaper's band), the lvt card 1.2 (corner near 25 kHz). The sweep was widened to both flavours and the input device is now nfet_01v8_lvt 1500/0.4 at 0.8 mA: 822 e at tt, 871 e at ff_hot (signoff run, schematic). The margin rests on the lvt card's flicker fit.
+
+## Threshold circuit and comparator
+
+**Threshold dispersion of 509 e.** The first whole signoff run gave 509 e rms over 30 mismatch samples at tt (row: at most 500 e). An operating-point run of the same 30 samples split the baseline at the shaper output (9.0 mV rms) into stage 1's offset (3.3 mV rms, carried twice by stage 2), stage 2's own offset (6.4 mV rms at the output) and its reference follower (3.1 mV rms); the threshold pairs and the comparator added 2.4 mV rms. The cause is the mismatch of pfet_01v8_lvt, 10.9 mV um against 5.5 mV um for nfet_01v8_lvt, on pairs of 40 and 30 um2. Fix: the shaper pairs twice as wide (160/0.5 and 120/0.5) and the reference follower's pair 40/2; 412 e (signoff run, tt, schematic), with the shaper's worst phase margin moving from 59.8 to 58.4 degrees at ff_hot. The run after the input device's change gave 370 e; that change also moves the fixed-seed draws, so the difference is not a design gain.
