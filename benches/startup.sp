@@ -45,6 +45,7 @@ let iref_ratio = iref_end / $intended
 let outside = abs(ratio - 1) gt 0.02
 let last_outside = vecmax(outside * time)
 let settle_us = (last_outside - t90) * 1e6
+* a bias that settled before the supply passed 90% reads 0
 if settle_us < 0
   let settle_us = 0
 end
