@@ -1,4 +1,4 @@
-pulse: gain and peaking time for an external 1 fC
+pulse: gain, peaking and preamplifier rise for an external 1 fC with the comparator quiet, the kick of a firing comparator, the undershoot at 4 fC
 .include board.sp
 .include ../cells/channel.sp
 .include ../cells/preamp.sp
@@ -12,15 +12,15 @@ pulse: gain and peaking time for an external 1 fC
 .include ../cells/threshold.sp
 .include ../cells/comparator.sp
 
-.param cdet=20p qin=1f tq=1u
+.param cdet=20p qin=1f vth=0.9
 
 vdd vdd 0 {vdd}
 xdut in hit vthp vthn vinj_hi vinj_lo strobe en vdd 0 channel
 .nodeset v(xdut.xbias.vbn)=0.67 v(xdut.xbias.vbp)=1.02
 xstrip in det strip
-* 2 ns of current with 0.5 ns edges; its middle is at tq + 1.25 ns
-iq 0 det pulse(0 {qin/2n} {tq} 0.5n 0.5n 1.5n 10)
-xvthp vthp ref10k value={vdd/4+0.1}
+* 2 ns of current with 0.5 ns edges; its middle is at 1.00125 us
+iq 0 det pulse(0 {qin/2n} 1u 0.5n 0.5n 1.5n 10)
+xvthp vthp ref10k value={vdd/4+vth}
 xvthn vthn ref10k value={vdd/4}
 xhi vinj_hi ref10k_dec value=0.5
 xlo vinj_lo ref10k_dec value=0.45
@@ -31,21 +31,15 @@ ren en_src en 50
 xload hit vdd hitload
 
 .control
-save v(xdut.sho) v(xdut.pre) v(vdd) v(xdut.xsh.xcr.tail) v(xdut.xsh.xlp.tail) v(xdut.xsh.xlp.tail_ref)
-+ v(xdut.xthr.tail_sig) v(xdut.xthr.tail_thr) v(xdut.xcmp.tail) v(xdut.vbl)
-tran 0.1n 2u 0 0.5n
+set wr_singlescale
+set wr_vecnames
+save v(xdut.sho) v(xdut.pre) v(xdut.vbl_thr) v(hit) v(vdd)
++ v(xdut.xsh.xcr.tail) v(xdut.xsh.xlp.tail) v(xdut.xsh.xlp.tail_ref)
++ v(xdut.xthr.tail_sig) v(xdut.xthr.tail_thr) v(xdut.xcmp.tail)
 
-meas tran base avg v(xdut.sho) from=0.8u to=0.99u
-meas tran peak max v(xdut.sho) from=1u to=1.6u
-meas tran preamp_base avg v(xdut.pre) from=0.8u to=0.99u
-meas tran preamp_low min v(xdut.pre) from=1u to=1.6u
-let at_peak = (v(xdut.sho) ge peak - 1u) * (time ge 1u) * (time le 1.6u)
-let t_peak = vecmax(at_peak * time)
-let gain_mv_fc = (peak - base) * 1e3
-let tpeak_ns = (t_peak - 1.00125u) * 1e9
-let preamp_step_mv = (preamp_low - preamp_base) * 1e3
-let baseline_mv = base * 1e3
-let vbl_mv = v(xdut.vbl)[0] * 1e3
+* 1 fC, threshold 0.9 V above the baseline, so the comparator stays quiet
+tran 0.1n 2u 0 0.5n
+wrdata pulse_quiet.txt v(xdut.sho) v(xdut.pre) v(xdut.vbl_thr) v(hit) v(vdd)
 let vdd_v = v(vdd)[0]
 let tail_vds_shaper_cr_mv = (vdd_v - v(xdut.xsh.xcr.tail)[0]) * 1e3
 let tail_vds_shaper_lp_mv = (vdd_v - v(xdut.xsh.xlp.tail)[0]) * 1e3
@@ -53,8 +47,23 @@ let tail_vds_shaper_lp_ref_mv = (vdd_v - v(xdut.xsh.xlp.tail_ref)[0]) * 1e3
 let tail_vds_threshold_sig_mv = (vdd_v - v(xdut.xthr.tail_sig)[0]) * 1e3
 let tail_vds_threshold_thr_mv = (vdd_v - v(xdut.xthr.tail_thr)[0]) * 1e3
 let tail_vds_comparator_mv = (vdd_v - v(xdut.xcmp.tail)[0]) * 1e3
-print gain_mv_fc tpeak_ns preamp_step_mv baseline_mv vbl_mv
 print tail_vds_shaper_cr_mv tail_vds_shaper_lp_mv tail_vds_shaper_lp_ref_mv
 print tail_vds_threshold_sig_mv tail_vds_threshold_thr_mv tail_vds_comparator_mv
+
+* the same pulse with the threshold at half its peak, so the comparator fires
+meas tran base avg v(xdut.sho) from=0.8u to=0.99u
+meas tran peak max v(xdut.sho) from=1u to=1.6u
+let vth_fire = (peak - base) / 2
+alterparam vth=$&vth_fire
+reset
+tran 0.1n 2u 0 0.5n
+wrdata pulse_firing.txt v(xdut.sho) v(hit) v(vdd)
+
+* 4 fC with the comparator quiet, over 3 us of tail
+alterparam vth=0.9
+alterparam qin=4f
+reset
+tran 0.1n 4u 0 0.5n
+wrdata pulse_4fc.txt v(xdut.sho) v(hit) v(vdd)
 .endc
 .end

@@ -25,12 +25,12 @@ rstrobe strobe_src strobe 50
 ven en_src 0 0
 ren en_src en 50
 xload hit vdd hitload
-xbias vbl vref_pre ib_pre ib_gf ib_sh1 ib_sh2 ib_thr ib_cmp vdd 0 bias
+xbias vbl_sh vbl_thr vref_pre ib_pre ib_gf ib_sh1 ib_sh2 ib_thr ib_cmp vdd 0 bias
 xtp in vinj_hi vinj_lo strobe en vdd 0 pulser
-xpre in pre vref_pre ib_pre ib_gf vdd 0 preamp
-xcr pre sum ain1 stage1 vbl ib_sh1 vdd 0 shaper_cr
-xlp stage1 feedback ain2 sho vbl ib_sh2 vdd 0 shaper_lp
-xthr sho vbl vthp vthn thp thn ib_thr vdd 0 threshold
+xpre in pre sum vref_pre ib_pre ib_gf vdd 0 preamp
+xcr pre sum ain1 stage1 vbl_sh ib_sh1 vdd 0 shaper_cr
+xlp stage1 feedback ain2 sho vbl_sh ib_sh2 vdd 0 shaper_lp
+xthr sho vbl_thr vthp vthn thp thn ib_thr vdd 0 threshold
 xcmp thp thn hit ib_cmp vdd 0 comparator
 iq 0 det dc 0
 vprobe1 sum ain1 dc 0 ac 0

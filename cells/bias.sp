@@ -1,4 +1,4 @@
-.subckt bias VBL VREF_PRE IB_PRE IB_GF IB_SH1 IB_SH2 IB_THR IB_CMP VDD VSS
+.subckt bias VBL_SH VBL_THR VREF_PRE IB_PRE IB_GF IB_SH1 IB_SH2 IB_THR IB_CMP VDD VSS
 * junction areas: ad = as = 0.29 w for one finger, pd = ps = 2 (w + 0.29)
 
 * constant-gm core, 10 uA at tt
@@ -39,15 +39,25 @@ xof5 nf4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps
 * reference ladder, vdd/4 and 5 vdd/12
 * vbl and vref_pre are ratios of one poly string, so they hold over process and temperature
 * and follow the supply, which keeps the pfet_01v8_lvt pairs at vbl in saturation at 1.62 V
-xla VBL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=98
-xlb VREF_PRE VBL VSS sky130_fd_pr__res_high_po w=0.35 l=65
-xlc VDD VREF_PRE VSS sky130_fd_pr__res_high_po w=0.35 l=229
-* 5 pF on vbl, 2 pF on vref_pre
-xcbl VBL VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xla vbl VSS VSS sky130_fd_pr__res_high_po w=0.35 l=98
+xlb vref_ladder vbl VSS sky130_fd_pr__res_high_po w=0.35 l=65
+xlc VDD vref_ladder VSS sky130_fd_pr__res_high_po w=0.35 l=229
+* 5 pF on the ladder's vbl node
+xcbl vbl VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* reference lines
+* each user gets its own gate-only line behind about 100 kohm and 2 pF, so a kick on one
+* line is divided by the ladder's capacitance before it reaches another
+xrsh vbl VBL_SH VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xcsh VBL_SH VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xrthr vbl VBL_THR VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xcthr VBL_THR VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xrref vref_ladder VREF_PRE VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xcrf VREF_PRE VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * wire estimates
-cw_vbl VBL VSS 50f
+cw_vbl_sh VBL_SH VSS 30f
+cw_vbl_thr VBL_THR VSS 30f
 cw_vref VREF_PRE VSS 30f
 cw_vbn vbn VSS 30f
 .ends bias

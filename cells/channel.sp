@@ -1,8 +1,8 @@
 .subckt channel IN HIT VTHP VTHN VINJ_HI VINJ_LO TP_STROBE TP_EN VDD VSS
-xbias vbl vref_pre ib_pre ib_gf ib_sh1 ib_sh2 ib_thr ib_cmp VDD VSS bias
+xbias vbl_sh vbl_thr vref_pre ib_pre ib_gf ib_sh1 ib_sh2 ib_thr ib_cmp VDD VSS bias
 xtp IN VINJ_HI VINJ_LO TP_STROBE TP_EN VDD VSS pulser
-xpre IN pre vref_pre ib_pre ib_gf VDD VSS preamp
-xsh pre sho vbl ib_sh1 ib_sh2 VDD VSS shaper
-xthr sho vbl VTHP VTHN thp thn ib_thr VDD VSS threshold
+xpre IN pre pz vref_pre ib_pre ib_gf VDD VSS preamp
+xsh pre pz sho vbl_sh ib_sh1 ib_sh2 VDD VSS shaper
+xthr sho vbl_thr VTHP VTHN thp thn ib_thr VDD VSS threshold
 xcmp thp thn HIT ib_cmp VDD VSS comparator
 .ends channel

@@ -1,4 +1,4 @@
-.subckt preamp_core IN FB OUT FOLD VCASP VREF_PRE IB_GF VDD VSS win=1500 lin=0.4 nfin=75
+.subckt preamp_core IN FB OUT PZ FOLD VCASP VCAS_IN VREF_PRE IB_GF VDD VSS win=1500 lin=0.4 nfin=75
 
 * junction estimate for nf fingers with shared diffusion:
 * ad = as = 0.29*w*(nf+1)/(2*nf), pd = ps = (nf+1)*(w/nf+0.29)
@@ -19,23 +19,8 @@ xmin input_drain IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} nf={nfin
 * input cascode
 * without it the folding node swings 22 times the input and cgd of the input device
 * appears tenfold on IN, which lowers the feedback factor and the crossover
-xmincas FOLD input_bias input_drain VSS sky130_fd_pr__nfet_01v8 w=400 l=0.25 nf=20
+xmincas FOLD VCAS_IN input_drain VSS sky130_fd_pr__nfet_01v8 w=400 l=0.25 nf=20
 + ad=60.9 as=60.9 pd=426.1 ps=426.1
-
-* input cascode bias
-* replica at the cascode's density over 0.3 V of resistor, which is then the input
-* device's drain voltage. the folding node swings about 28 times the input, and without
-* a large capacitance on this gate its coupling through cgd returns the miller effect
-xmibp input_bias_raw IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=32
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmibr input_bias_raw input_bias_raw input_bias_drop VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xribr input_bias_drop VSS VSS sky130_fd_pr__res_high_po w=0.35 l=150
-* the replica's own noise reaches IN through cgd of the input device, fivefold on cf,
-* so its line is filtered at about 25 kHz
-xrib input_bias_raw input_bias VSS sky130_fd_pr__res_high_po w=0.35 l=400.8
-xcib VSS input_bias VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=20 m=4
-+ ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * folding cascode
 * lvt because a standard pfet at 40 uA needs vsg near 1.05 V, which would push vcasp to
@@ -71,6 +56,29 @@ xmgfm gf_mirror gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgfo FB gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pole-zero replica of the reset transconductor
+* the same circuit from the same diode, ten times wider, so that its gm over c1 in the
+* shaper equals gf over cf and the reset's 0.77 us tail is cancelled in stage 1. it
+* compares OUT with the same VREF_PRE, so at rest it carries only its offset
+xmpztail1 pz_stack1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpztail2 pz_stack2 IB_GF pz_stack1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpztail3 pz_stack3 IB_GF pz_stack2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpztail4 pz_stack4 IB_GF pz_stack3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpztail5 pz_tail IB_GF pz_stack4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpza pz_mirror OUT pz_tail pz_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=10
++ ad=3.19 as=3.19 pd=25.19 ps=25.19
+xmpzb PZ VREF_PRE pz_tail pz_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=10
++ ad=3.19 as=3.19 pd=25.19 ps=25.19
+xmpzm pz_mirror pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=10
++ ad=1.595 as=1.595 pd=14.19 ps=14.19
+xmpzo PZ pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=10
++ ad=1.595 as=1.595 pd=14.19 ps=14.19
 
 * wire estimates
 cw_in IN VSS 50f

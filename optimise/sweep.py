@@ -41,11 +41,12 @@ DECK = """* input-device sweep point
 .param cdet=20p
 .temp 27
 vdd vdd 0 1.8
-xbias vbl vref_pre ib_pre ib_gf ib_sh1 ib_sh2 ib_thr ib_cmp vdd 0 bias
+xbias vbl_sh vbl_thr vref_pre ib_pre ib_gf ib_sh1 ib_sh2 ib_thr ib_cmp vdd 0 bias
 xtp in vinj_hi vinj_lo strobe en vdd 0 pulser
-xpre in pre vref_pre ib_pre ib_gf vdd 0 preamp isrc={current}
-xsh pre sho vbl ib_sh1 ib_sh2 vdd 0 shaper
-xthr sho vbl vthp vthn thp thn ib_thr vdd 0 threshold
+xcore in in pre pz fold vcasp vcas_in vref_pre ib_gf vdd 0 preamp_core
+xpload fold pre vcasp vcas_in ib_pre ib_gf vdd 0 preamp_load isrc={current}
+xsh pre pz sho vbl_sh ib_sh1 ib_sh2 vdd 0 shaper
+xthr sho vbl_thr vthp vthn thp thn ib_thr vdd 0 threshold
 xcmp thp thn hit ib_cmp vdd 0 comparator
 xstrip in det strip
 iq 0 det dc 0 ac 1 pulse(0 0.5u 1u 0.5n 0.5n 1.5n 10)
