@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/channel.toml
 
-.PHONY: all pulse hits unit signoff pending test optimise clean
+.PHONY: all pulse hits unit signoff pending test optimise crossings clean
 
 all: pulse hits
 
@@ -35,6 +35,10 @@ optimise:
 	  echo "nfet_01v8_lvt:"; \
 	  grep -E '^ w l nf|^[0-9]+ [0-9.]+ ' build/optimise/device_noise_lvt.log; } > doc/device_noise.txt
 	$(PYTHON) optimise/sweep.py
+
+# each block's shortest bench at the crossings of the ranges (not in CI): doc/crossings.csv
+crossings:
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build
