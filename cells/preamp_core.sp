@@ -33,10 +33,11 @@ xcf FB OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * reset transconductor
 * the 1 uA reference is divided by about 100 so that the pair runs in weak inversion near
-* 5 nA a side, which gives gm near 0.13 uS (cf/gf about 0.75 us) with shot noise only.
-* the tail is a stack of five unit devices against 16 in parallel in the diode, which holds
-* the ratio within 3% over process and temperature where a single long device moves 2x
-xmgfref IB_GF IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=16
+* 5 nA a side, which gives cf/gf of 0.96 us at tt (0.53 at ff_hot, 1.6 at ss_cold) with
+* shot noise only. the tail is a stack of five unit devices against 18 in parallel in the
+* diode, which holds the ratio within 3% over process and temperature where a single long
+* device moves 2x. the longer the reset, the less of the offset below reaches the baseline
+xmgfref IB_GF IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=18
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgftail1 gf_stack1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,19 +49,26 @@ xmgftail4 gf_stack4 IB_GF gf_stack3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgftail5 tail IB_GF gf_stack4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgfa gf_mirror OUT tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8
+* the offset between this pair and the replica's reaches the baseline through stage 1's
+* r2 and both stages' gain, so the pair is 144 um2 (2/8 gave 4.5 mV rms at OUT, 12/12 with
+* a 2/8 mirror gives 2.1 mV). the mirror stays small because its pole sits in the reset
+* loop, a few times above the reset's own corner
+xmgfa gf_mirror OUT tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=12 nf=2
++ ad=2.61 as=2.61 pd=18.87 ps=18.87
+xmgfb FB VREF_PRE tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=12 nf=2
++ ad=2.61 as=2.61 pd=18.87 ps=18.87
+xmgfm gf_mirror gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgfb FB VREF_PRE tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8
+xmgfo FB gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgfm gf_mirror gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgfo FB gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pole-zero replica of the reset transconductor
-* the same circuit from the same diode, ten times wider, so that its gm over c1 in the
-* shaper equals gf over cf and the reset's 0.77 us tail is cancelled in stage 1. it
-* compares OUT with the same VREF_PRE, so at rest it carries only its offset
+* the same circuit from the same diode at ten times the current, so that its gm over c1
+* in the shaper, taken through the input follower's gain of 0.95, equals gf over cf and the
+* reset's tail is cancelled in stage 1. it compares OUT with the same VREF_PRE, so at rest
+* it carries only its offset. the pair has ten times the reset pair's w/l, which keeps both
+* at one inversion level so the gm ratio holds at every corner, but only 160 um2: its gate
+* is most of OUT's load, and 360 um2 stretched the rise at 30 pF from 20 to 26 ns
 xmpztail1 pz_stack1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpztail2 pz_stack2 IB_GF pz_stack1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
@@ -71,14 +79,14 @@ xmpztail4 pz_stack4 IB_GF pz_stack3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpztail5 pz_tail IB_GF pz_stack4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpza pz_mirror OUT pz_tail pz_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=10
+xmpza pz_mirror OUT pz_tail pz_tail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=10
++ ad=6.38 as=6.38 pd=47.19 ps=47.19
+xmpzb PZ VREF_PRE pz_tail pz_tail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=10
++ ad=6.38 as=6.38 pd=47.19 ps=47.19
+xmpzm pz_mirror pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10
 + ad=3.19 as=3.19 pd=25.19 ps=25.19
-xmpzb PZ VREF_PRE pz_tail pz_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=10
+xmpzo PZ pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10
 + ad=3.19 as=3.19 pd=25.19 ps=25.19
-xmpzm pz_mirror pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=10
-+ ad=1.595 as=1.595 pd=14.19 ps=14.19
-xmpzo PZ pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=10
-+ ad=1.595 as=1.595 pd=14.19 ps=14.19
 
 * wire estimates
 cw_in IN VSS 50f

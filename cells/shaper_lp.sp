@@ -1,11 +1,11 @@
 .subckt shaper_lp IN FB AIN OUT VBL IB VDD VSS
 
 * sallen-key network
-* move xra and xrb together: 10% more gives a 4.3 ns later peak and 6% less gain
+* move xra and xrb together with R2 of stage 1
 * the ratio of xca to xcb (plus about 20 fF of gate and wire on pos) sets Q near 0.6
-* each resistor is about 48 um2
-xra IN mid VSS sky130_fd_pr__res_high_po w=0.35 l=136
-xrb mid pos VSS sky130_fd_pr__res_high_po w=0.35 l=136
+* each resistor is about 62 um2
+xra IN mid VSS sky130_fd_pr__res_high_po w=0.35 l=178
+xrb mid pos VSS sky130_fd_pr__res_high_po w=0.35 l=178
 xca mid OUT sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94
 xcb pos VSS sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 
@@ -36,6 +36,7 @@ xminv mirror AIN tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=18.8
 xmnon first pos tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=18.85 as=18.85 pd=133.77 ps=133.77
 
 * mirror load
+* left at 8/1: 16/2 would halve its offset but takes the stage's margin from 62 to 48 degrees
 xmmirror mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 xmfirst first mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 
@@ -48,12 +49,13 @@ xcc first OUT sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
 
 * reference follower
 * long wide mirror keeps the two drains close in voltage, so ref sits 2 mV above VBL.
-* the pair is 80 um2 a device (was 20, 3 mV rms of ref against VBL): ref enters the
-* output with gain 1 and carries no signal, so its speed does not matter
-xmref_in ref_mirror VBL tail_ref tail_ref sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
-xmref_out ref ref tail_ref tail_ref sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
-xmref_mirror ref_mirror ref_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=2.17 as=2.17 pd=15.87 ps=15.87
-xmref_sink ref ref_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=2.17 as=2.17 pd=15.87 ps=15.87
+* the pair is 160 um2 a device and the mirror 80 um2, twice their earlier areas, because
+* ref's offset enters the output with gain 1. ref carries no signal, so its speed does not
+* matter
+xmref_in ref_mirror VBL tail_ref tail_ref sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
+xmref_out ref ref tail_ref tail_ref sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
+xmref_mirror ref_mirror ref_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+xmref_sink ref ref_mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
 xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * wire estimates
