@@ -59,7 +59,8 @@ reset
 tran 0.1n 2u 0 0.5n
 wrdata pulse_firing.txt v(xdut.sho) v(hit) v(vdd)
 
-* 4 fC with the comparator quiet, over 3 us of tail
+* 4 fC at the same threshold, over 3 us of tail; the comparator can fire here, because 4 fC
+* steers the threshold circuit's signal pair fully
 alterparam vth=0.9
 alterparam qin=4f
 reset

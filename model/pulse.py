@@ -3,7 +3,7 @@
 
 pulse_quiet.txt   1 fC, comparator quiet: gain, peaking time, preamplifier rise, baseline
 pulse_firing.txt  the same 1 fC with the comparator firing: kick against the quiet run
-pulse_4fc.txt     4 fC, comparator quiet: undershoot below the baseline after the peak
+pulse_4fc.txt     4 fC at the quiet threshold: undershoot below the baseline after the peak
 """
 
 import bisect
@@ -177,9 +177,10 @@ def from_folder(folder):
     path = os.path.join(folder, "pulse_4fc.txt")
     large_time, large = read(path, [SHAPER, HIT, SUPPLY])
     check_time(path, large_time)
-    if fired(large[HIT], large[SUPPLY]):
-        raise DataError(f"{path}: the comparator fired in the quiet 4 fC run")
+    # a 4 fC pulse steers the threshold circuit's signal pair fully, and no threshold holds
+    # the comparator quiet beyond that, so this run may fire; it is recorded, not refused
     figures.update(large_figures(large_time, large))
+    figures["fired_4fc"] = 1 if fired(large[HIT], large[SUPPLY]) else 0
     return figures
 
 

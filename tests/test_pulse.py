@@ -52,7 +52,7 @@ def write(path, columns):
 
 
 def write_runs(folder, height=0.12, tau=45e-9, preamp=-0.01, preamp_tau=10e-9,
-               kicks=(), undershoot=0.0, quiet_hit=0.0, firing_hit=SUPPLY):
+               kicks=(), undershoot=0.0, quiet_hit=0.0, firing_hit=SUPPLY, large_hit=0.0):
     time = grid(2e-6)
     shaper = [BASE + cr_rc2(t, height, tau) for t in time]
     write(os.path.join(folder, "pulse_quiet.txt"), {
@@ -82,7 +82,7 @@ def write_runs(folder, height=0.12, tau=45e-9, preamp=-0.01, preamp_tau=10e-9,
     write(os.path.join(folder, "pulse_4fc.txt"), {
         "time": large_time,
         "v(xdut.sho)": large,
-        "v(hit)": [0.0 for _ in large_time],
+        "v(hit)": [large_hit if 1.05e-6 < t < 1.3e-6 else 0.0 for t in large_time],
         "v(vdd)": [SUPPLY for _ in large_time],
     })
 
@@ -144,6 +144,14 @@ def test_overshoot_is_no_undershoot(tmp_path):
     figures = pulse.from_folder(str(tmp_path))
     assert figures["undershoot_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["undershoot_mv"] < 1e-6
+
+
+@pytest.mark.parametrize("large_hit, fired", [(0.0, 0), (SUPPLY, 1)])
+def test_large_pulse_may_fire_and_says_so(tmp_path, large_hit, fired):
+    write_runs(tmp_path, large_hit=large_hit)
+    figures = pulse.from_folder(str(tmp_path))
+    assert figures["fired_4fc"] == fired
+    assert figures["gain_4fc_mv_fc"] == pytest.approx(120.0, rel=0.002)
 
 
 def test_negative_pulse_fails(tmp_path):
