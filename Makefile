@@ -1,8 +1,10 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/channel.toml
+CORE := signoff/preamp_core.toml
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all pulse hits unit signoff pending test optimise clean
+.PHONY: all pulse hits unit signoff layout picture core pending test optimise clean
 
 all: pulse hits
 
@@ -15,13 +17,28 @@ unit:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
+# magic returns 0 after a script error, so the GDS is removed first and checked after
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/preamp_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/preamp_core.gds
+
+picture: layout
+	klayout -zz -r layout/picture.py
+
+core: layout
+	$(SIGNOFF) run $(CORE)
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # signoff's verdict decides; pending is printed whatever it says
-test: unit
-	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+test: unit layout
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	$(SIGNOFF) run $(CORE) || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 optimise:
 	mkdir -p build/optimise doc

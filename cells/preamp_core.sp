@@ -12,6 +12,11 @@
 * 2% at 20 pF, 1500 is within 2% of the best at 10 and 30 pF too. l=0.4 is the shortest above
 * the lvt minimum of 0.35 (0.35 gives 2% less). 0.9 mA would give 3% less noise for 0.18 mW
 * above the plan's budget. the ENC margin rests on the lvt card's flicker fit
+* gate resistance of the drawn device: 50 squares of poly a finger at 48.2 ohm (kit typical,
+* 55.8 at res high) give 2.4 kohm, R/12 = 200 ohm with contacts at both ends, 2.7 ohm for 75
+* fingers; the two licon a finger (145 ohm each) add 1.0 ohm, so about 3.8 ohm in all. capacitance
+* extraction leaves it out. against the strip's 10 ohm (about 4% of the output noise power in
+* the noise bench) it is about 1.5% of the noise power, 0.8% of the ENC (6 e at tt, 20 pF)
 xmin input_drain IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} nf={nfin}
 + ad={0.29*win*(nfin+1)/(2*nfin)} as={0.29*win*(nfin+1)/(2*nfin)}
 + pd={(nfin+1)*(win/nfin+0.29)} ps={(nfin+1)*(win/nfin+0.29)}
@@ -48,10 +53,11 @@ xmgftail4 gf_stack4 IB_GF gf_stack3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgftail5 tail IB_GF gf_stack4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgfa gf_mirror OUT tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgfb FB VREF_PRE tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the pair is drawn as two fingers each, abba between dummies, so nf=2
+xmgfa gf_mirror OUT tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=2
++ ad=0.435 as=0.435 pd=3.87 ps=3.87
+xmgfb FB VREF_PRE tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=2
++ ad=0.435 as=0.435 pd=3.87 ps=3.87
 xmgfm gf_mirror gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgfo FB gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
@@ -79,10 +85,5 @@ xmpzm pz_mirror pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=10
 + ad=1.595 as=1.595 pd=14.19 ps=14.19
 xmpzo PZ pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 nf=10
 + ad=1.595 as=1.595 pd=14.19 ps=14.19
-
-* wire estimates
-cw_in IN VSS 50f
-cw_fold FOLD VSS 30f
-cw_out OUT VSS 10f
 
 .ends preamp_core
