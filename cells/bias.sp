@@ -36,22 +36,27 @@ xof3 nf2 vbn nf3 VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps
 xof4 nf3 vbn nf4 VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
 xof5 nf4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
 
-* reference ladder, vdd/4 and 5 vdd/12
-* vbl and vref_pre are ratios of one poly string, so they hold over process and temperature
-* and follow the supply, which keeps the pfet_01v8_lvt pairs at vbl in saturation at 1.62 V
+* reference ladders, vdd/4 and 5 vdd/12
+* each level is a ratio of one poly string, so it holds over process and temperature
+* and follows the supply, which keeps the pfet_01v8_lvt pairs at vbl in saturation at 1.62 V
+* vref_pre has its own string, so nothing that disturbs the vbl node reaches the preamplifier
 xla vbl VSS VSS sky130_fd_pr__res_high_po w=0.35 l=98
-xlb vref_ladder vbl VSS sky130_fd_pr__res_high_po w=0.35 l=65
-xlc VDD vref_ladder VSS sky130_fd_pr__res_high_po w=0.35 l=229
-* 5 pF on the ladder's vbl node
+xlb VDD vbl VSS sky130_fd_pr__res_high_po w=0.35 l=294
+xlc vref_ladder VSS VSS sky130_fd_pr__res_high_po w=0.35 l=163
+xld VDD vref_ladder VSS sky130_fd_pr__res_high_po w=0.35 l=229
+* 5 pF on the ladder's vbl node, 2 pF on the vref_pre string
 xcbl vbl VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcref vref_ladder VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * reference lines
-* each user gets its own gate-only line behind about 100 kohm and 2 pF, so a kick on one
+* each user gets its own gate-only line behind about 100 kohm, so a kick on one
 * line is divided by the ladder's capacitance before it reaches another
+* vbl_thr gets 4 pF because the threshold circuit's signal pair couples its
+* moving tail into it through cgs
 xrsh vbl VBL_SH VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xcsh VBL_SH VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xrthr vbl VBL_THR VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xcthr VBL_THR VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcthr VBL_THR VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 xrref vref_ladder VREF_PRE VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xcrf VREF_PRE VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 

@@ -20,9 +20,10 @@ xbleed_l left IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=
 xbleed_r right IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hysteresis current steered into the side that is ahead
-xhyst1 hyst_1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xhyst2 hyst_2 IB hyst_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xhyst3 hyst IB hyst_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.53 wide for 2.3 mV at ss_cold and 4.4 mV at ff_hot, referred to the inputs
+xhyst1 hyst_1 IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.53 l=2 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xhyst2 hyst_2 IB hyst_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.53 l=2 ad=0.154 as=0.154 pd=1.64 ps=1.64
+xhyst3 hyst IB hyst_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.53 l=2 ad=0.154 as=0.154 pd=1.64 ps=1.64
 xsteer_l left HIT hyst VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteer_r right hit_b hyst VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
