@@ -1,5 +1,6 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/channel.toml
 CORE := signoff/preamp_core.toml
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
