@@ -57,12 +57,12 @@ xmgftail5 tail IB_GF gf_stack4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 * the offset between this pair and the replica's reaches the baseline through stage 1's
 * r2 and both stages' gain, so the pair is 144 um2 (2/8 gave 4.5 mV rms at OUT, 12/12 with
 * a 2/8 mirror gives 2.1 mV). the mirror stays small because its pole sits in the reset
-* loop, a few times above the reset's own corner. each is drawn as two fingers, abba
-* between dummies
-xmgfa gf_mirror OUT tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=12 nf=2
-+ ad=2.61 as=2.61 pd=18.87 ps=18.87
-xmgfb FB VREF_PRE tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=12 nf=2
-+ ad=2.61 as=2.61 pd=18.87 ps=18.87
+* loop, a few times above the reset's own corner. each is drawn as four fingers, aabbbbaa
+* between dummies on tail
+xmgfa gf_mirror OUT tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=12 nf=4
++ ad=2.175 as=2.175 pd=16.45 ps=16.45
+xmgfb FB VREF_PRE tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=12 nf=4
++ ad=2.175 as=2.175 pd=16.45 ps=16.45
 xmgfm gf_mirror gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmgfo FB gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8

@@ -1,7 +1,7 @@
 # reset transconductor and pole-zero replica (widths are per finger, in um)
 set gf_ref_w 1;     set gf_ref_l 2;     set gf_ref_fingers 18
 set gf_tail_w 1;    set gf_tail_l 2;    set gf_tail_stack 5
-set gf_pair_w 6;    set gf_pair_l 12;   set gf_pair_fingers 2
+set gf_pair_w 3;    set gf_pair_l 12;   set gf_pair_fingers 4
 set gf_mirror_w 2;  set gf_mirror_l 8
 set pz_tail_w 1;    set pz_tail_l 2;    set pz_tail_copies 10
 set pz_pair_w 4;    set pz_pair_l 4;    set pz_pair_fingers 10
@@ -293,16 +293,18 @@ for {set i 0} {$i < $gf_tail_stack} {incr i} {
     column IB_GF [gate_x $gf_tail $i] [pad_top $gf_tail 0] [dict get $high IB_GF]
 }
 
-# reset pair, common centroid with a shorted dummy at each end, in its own well on tail
+# reset pair, common centroid with a dummy at each end, in its own well on tail. the outer
+# strips are tail, so the dummies are tied wholly to tail and load neither the mirror node
+# nor FB
 set order [list dummy]
-for {set i 0} {$i < $gf_pair_fingers / 2} {incr i} { lappend order a b b a }
+for {set i 0} {$i < $gf_pair_fingers / 4} {incr i} { lappend order a a b b b b a a }
 lappend order dummy
 set fingers [llength $order]
 set pitch [expr {$gf_pair_l + 0.29}]
 set x [expr {$left_edge + 2.3 + $fingers * $pitch / 2.0 + 0.57}]
 set gf_pair [device xmgfab sky130_fd_pr__pfet_01v8_lvt $x $row3 $gf_pair_w $gf_pair_l $fingers 1 [list viagate 25]]
-set net gf_mirror
-set nets [list gf_mirror]
+set net tail
+set nets [list tail]
 foreach finger $order {
     switch $finger {
         a { set net [expr {$net eq "tail" ? "gf_mirror" : "tail"}] }
@@ -316,7 +318,7 @@ for {set k 0} {$k <= $fingers} {incr k} {
     if {$net eq "tail"} { mcon [strip_x $gf_pair $k] [dict get $gf_pair bottom] }
 }
 foreach finger $order i [lsearch -all $order *] {
-    set net [dict get {dummy gf_mirror a OUT b VREF_PRE} $finger]
+    set net [dict get {dummy tail a OUT b VREF_PRE} $finger]
     column $net [gate_x $gf_pair $i] [pad_bottom $gf_pair 0] [dict get $high $net]
 }
 
