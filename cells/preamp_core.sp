@@ -58,7 +58,9 @@ xmgftail5 tail IB_GF gf_stack4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
 * r2 and both stages' gain, so the pair is 144 um2 (2/8 gave 4.5 mV rms at OUT, 12/12 with
 * a 2/8 mirror gives 2.1 mV). the mirror stays small because its pole sits in the reset
 * loop, a few times above the reset's own corner. each is drawn as four fingers, aabbbbaa
-* between dummies on tail
+* between dummies on tail. the layout joins gf_mirror and tail with short local wiring
+* (about 23 fF on gf_mirror, and the pair's n-well of about 80 fF on tail), because both
+* detune the replica, whose own nodes scale with its current
 xmgfa gf_mirror OUT tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=12 nf=4
 + ad=2.175 as=2.175 pd=16.45 ps=16.45
 xmgfb FB VREF_PRE tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=12 nf=4

@@ -2,14 +2,16 @@
 
 * cr network
 * gain follows C1/C2 (10% more C2 with R2 C2 held gives 9% less gain)
-* R2 C2 is about 41 ns. with xra and xrb of stage 2 it sets the peaking time, centred so
-* that ff_hot at 10 pF and ss_cold at 30 pF sit equally inside the row: every resistor of
-* both stages 10% longer gives a 7% later peak
-* C1 is fixed by the pole-zero replica's current, so gain is trimmed with C2 alone
-* R2 is 647 um of 0.35 um poly, about 230 um2
-xc1 follow SUM sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xc2 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=5.36 l=5.36
-xr2 SUM OUT VSS sky130_fd_pr__res_high_po w=0.35 l=647
+* R2 C2 is about 39 ns. with xra and xrb of stage 2 it sets the peaking time, centred on
+* the extracted core so that ff_hot at 10 pF and ss_cold at 30 pF sit equally inside the
+* row: every resistor of both stages 10% longer gives a 7% later peak
+* C1 follows the pole-zero replica's current. it is 3% larger than the schematic's match
+* because the drawn core's cf carries about 6 fF of wiring beside the MIM, which lengthens
+* the reset's decay. more C1 deepens the undershoot at ff_hot. gain is trimmed with C2
+* R2 is 659 um of 0.35 um poly, about 230 um2
+xc1 follow SUM sky130_fd_pr__cap_mim_m3_1 w=22.53 l=22.53
+xc2 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=5.19 l=5.19
+xr2 SUM OUT VSS sky130_fd_pr__res_high_po w=0.35 l=659
 
 * junction areas: ad = as = 0.29 w (nf+1)/(2 nf), pd = ps = (nf+1)(w/nf + 0.29)
 

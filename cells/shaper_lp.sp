@@ -3,9 +3,9 @@
 * sallen-key network
 * move xra and xrb together with R2 of stage 1
 * the ratio of xca to xcb (plus about 20 fF of gate and wire on pos) sets Q near 0.6
-* each resistor is about 62 um2
-xra IN mid VSS sky130_fd_pr__res_high_po w=0.35 l=178
-xrb mid pos VSS sky130_fd_pr__res_high_po w=0.35 l=178
+* each resistor is about 60 um2
+xra IN mid VSS sky130_fd_pr__res_high_po w=0.35 l=170
+xrb mid pos VSS sky130_fd_pr__res_high_po w=0.35 l=170
 xca mid OUT sky130_fd_pr__cap_mim_m3_1 w=7.94 l=7.94
 xcb pos VSS sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 

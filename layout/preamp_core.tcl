@@ -65,7 +65,9 @@ proc pad_top {d r} { expr {[row_y $d $r] + [dict get $d w] / 2.0 + [dict get $d 
 proc pad_bottom {d r} { expr {[row_y $d $r] - [dict get $d w] / 2.0 - [dict get $d gpc]} }
 
 # routing: m2 tracks between the device rows, m1 columns down or up to them,
-# m3 risers on the right that join the tracks of one net
+# m3 risers on the right that join the tracks of one port. the reset's inner nodes are
+# joined by short m3 jumpers instead, because every femtofarad on them detunes its
+# pole-zero replica, which runs at ten times the current
 set tracks [dict create]
 proc track {net y} {
     global tracks
@@ -93,6 +95,18 @@ proc half {model w m} {
     set gpc [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
     set fh [expr {$w + 2 * $gpc + 0.33}]
     return [expr {($m - 1) * ($fh + 0.21) / 2.0 + $fh / 2.0 + 0.61}]
+}
+
+set local [dict create]
+proc jumper {net x lower upper} {
+    global local
+    dict set local $net,$lower 1
+    dict set local $net,$upper 1
+    rect m3 [expr {$x - 0.3}] [expr {$lower - 0.3}] [expr {$x + 0.3}] [expr {$upper + 0.3}]
+    via2 $x $lower
+    via2 $x $upper
+    reach $net $lower $x
+    reach $net $upper $x
 }
 
 proc column {net x from y} {
@@ -216,7 +230,7 @@ set mid [lanes [expr {$row1 + max([half nfet $pz_mirror_w 2], [half nfet $gf_mir
     {PZ gf_mirror FB VREF_PRE VDD}]
 set row2 [expr {[dict get $mid top] + 0.4 + max([half pfet $pz_pair_w 2], [half pfet $gf_tail_w 1])}]
 set high [lanes [expr {$row2 + max([half pfet $pz_pair_w 2], [half pfet $gf_tail_w 1]) + 0.3}] \
-    {pz_mirror IB_GF OUT pz_tail tail gf_mirror FB VREF_PRE VDD}]
+    {pz_mirror IB_GF pz_tail OUT VREF_PRE FB tail gf_mirror VDD}]
 set row3 [expr {[dict get $high top] + 0.2 + max([half pfet $gf_pair_w 1], [half pfet $gf_ref_w 1])}]
 
 # VDD for the folding cascode's well
@@ -294,8 +308,7 @@ for {set i 0} {$i < $gf_tail_stack} {incr i} {
 }
 
 # reset pair, common centroid with a dummy at each end, in its own well on tail. the outer
-# strips are tail, so the dummies are tied wholly to tail and load neither the mirror node
-# nor FB
+# strips are tail, so the dummies' channels load neither the mirror node nor FB
 set order [list dummy]
 for {set i 0} {$i < $gf_pair_fingers / 4} {incr i} { lappend order a a b b b b a a }
 lappend order dummy
@@ -312,17 +325,38 @@ foreach finger $order {
     }
     lappend nets $net
 }
+
+# tail strips and dummy gates meet on the ring, and only the strip nearest the tail
+# current source comes down to a short track
+set ring [dict get $gf_pair bottom]
+set hub -1
+for {set k 0} {$k <= $fingers} {incr k} {
+    if {[lindex $nets $k] ne "tail"} continue
+    set gap [expr {abs([strip_x $gf_pair $k] - [strip_x $gf_tail $gf_tail_stack])}]
+    if {$hub < 0 || $gap < $nearest} { set hub $k; set nearest $gap }
+}
 for {set k 0} {$k <= $fingers} {incr k} {
     set net [lindex $nets $k]
-    column $net [strip_x $gf_pair $k] [strip_bottom $gf_pair 0] [dict get $high $net]
-    if {$net eq "tail"} { mcon [strip_x $gf_pair $k] [dict get $gf_pair bottom] }
+    set x [strip_x $gf_pair $k]
+    if {$net ne "tail" || $k == $hub} {
+        column $net $x [strip_bottom $gf_pair 0] [dict get $high $net]
+    } else {
+        rect m1 [expr {$x - 0.115}] [expr {$ring - 0.145}] [expr {$x + 0.115}] [strip_bottom $gf_pair 0]
+    }
+    if {$net eq "tail"} { mcon $x $ring }
 }
 foreach finger $order i [lsearch -all $order *] {
-    set net [dict get {dummy tail a OUT b VREF_PRE} $finger]
-    column $net [gate_x $gf_pair $i] [pad_bottom $gf_pair 0] [dict get $high $net]
+    set x [gate_x $gf_pair $i]
+    if {$finger eq "dummy"} {
+        rect m1 [expr {$x - 0.115}] [expr {$ring - 0.145}] [expr {$x + 0.115}] [pad_bottom $gf_pair 0]
+        mcon $x $ring
+        continue
+    }
+    set net [dict get {a OUT b VREF_PRE} $finger]
+    column $net $x [pad_bottom $gf_pair 0] [dict get $high $net]
 }
 
-# reset reference diode, m = 16 as fingers
+# reset reference diode, m = 18 as fingers
 set pitch [expr {$gf_ref_l + 0.29}]
 set x [expr {[dict get $gf_pair right] + 0.265 + 1.4 + 0.265 + $gf_ref_fingers * $pitch / 2.0 + 0.57}]
 set gf_ref [device xmgfref sky130_fd_pr__pfet_01v8 $x $row3 $gf_ref_w $gf_ref_l $gf_ref_fingers 1 [list viagate 50]]
@@ -373,13 +407,31 @@ set crest [pad_top $pz_tail $last]
 rect m2 $spine [expr {$crest - 0.18}] [expr {[gate_x $pz_tail [expr {$gf_tail_stack - 1}]] + 0.5}] [expr {$crest + 0.18}]
 via2 $spine $crest
 via2 $spine [dict get $high IB_GF]
+
+# the diode's strap lands among the tail's gate straps, so an m2 spine joins them all
+rect m2 [expr {$spine - 0.3}] [expr {[pad_bottom $pz_tail 0] - 0.18}] [expr {$spine + 0.3}] [expr {$crest + 0.18}]
 reach IB_GF [dict get $high IB_GF] $spine
 rect m3 [expr {$spine - 0.3}] [expr {[dict get $high IB_GF] - 0.3}] [expr {$spine + 0.3}] [expr {$crest + 0.3}]
 
-# risers: one m3 line a net, right of everything
+# jumpers between the lanes, inside the span of both tracks
+jumper pz_mirror 10.0 [dict get $low pz_mirror] [dict get $high pz_mirror]
+jumper VREF_PRE 20.0 [dict get $mid VREF_PRE] [dict get $high VREF_PRE]
+jumper FB 30.0 [dict get $mid FB] [dict get $high FB]
+jumper gf_mirror 62.0 [dict get $mid gf_mirror] [dict get $high gf_mirror]
+dict unset local VREF_PRE,[dict get $mid VREF_PRE]
+dict unset local FB,[dict get $mid FB]
+foreach net {tail pz_tail} { dict set local $net,[dict get $high $net] 1 }
+
+# OUT goes straight up from the capacitor's strap
+rect m3 [expr {$out_x - 0.3}] 2.5 [expr {$out_x + 0.3}] [expr {[dict get $high OUT] + 0.3}]
+via2 $out_x [dict get $high OUT]
+reach OUT [dict get $high OUT] $out_x
+dict set local OUT,[dict get $high OUT] 1
+
+# risers: one m3 line a port, right of everything
 set riser_x [expr {max([dict get $pz_tail right], [dict get $gf_mirror right]) + 2.0}]
 set risers [dict create FB [list $fb_riser 1e9 -1e9]]
-foreach net {VSS VDD OUT PZ VREF_PRE IB_GF pz_mirror gf_mirror tail pz_tail} {
+foreach net {VSS VDD PZ VREF_PRE IB_GF} {
     dict set risers $net [list $riser_x 1e9 -1e9]
     set riser_x [expr {$riser_x + 1.2}]
 }
@@ -392,6 +444,10 @@ proc lift {net y} {
 
 dict for {key entry} $tracks {
     lassign $entry net y west east
+    if {[dict exists $local $key]} {
+        rect m2 [expr {$west - 0.3}] [expr {$y - 0.25}] [expr {$east + 0.3}] [expr {$y + 0.25}]
+        continue
+    }
     set x [lift $net $y]
     rect m2 [expr {min($west, $x) - 0.3}] [expr {$y - 0.25}] [expr {max($east, $x) + 0.3}] [expr {$y + 0.25}]
     via2 $x $y
@@ -402,9 +458,6 @@ set x [lift VSS -13.75]
 rect m2 -29.5 -14.5 [expr {$x + 0.3}] -13.0
 via2 -29.1 -13.75 0.6 1.2
 via2 $x -13.75 0.28 1.2
-set x [lift OUT 7.0]
-rect m2 [expr {[strip_x $cascode 1] - 0.13}] 6.0 [expr {$x + 0.3}] 8.0
-via2 $x 7.0 0.28 1.6
 lift FB 5.5
 
 dict for {net entry} $risers {
