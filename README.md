@@ -1,82 +1,101 @@
 # Microstrip readout channel
 
-One low-noise, self-triggered readout channel for a silicon microstrip tracker on SKY130 (sky130A, transistor level). A positive charge from a strip of 10 to 30 pF enters a folded-cascode charge-sensitive preamplifier with a continuous reset; a CR-RC2 shaper of about 90 ns peaking turns it into a unipolar pulse above the baseline VBL; a threshold circuit subtracts a differential DC threshold set from the bench, and a continuous-time comparator gives HIT. A test pulser injects a known charge for production test, and a self-biased bias block with its own start-up feeds every block from the supply alone. The channel follows the front end of FSSR2 (V. Re et al., "FSSR2, a Self-Triggered Low Noise Readout Chip for Silicon Strip Detectors", IEEE Transactions on Nuclear Science, 2006, section II-B).
+One low-noise, self-triggered readout channel for a silicon microstrip tracker on SKY130 (sky130A, transistor level). A positive charge from a strip of 10 to 30 pF enters a folded-cascode charge-sensitive preamplifier with a continuous reset. A source follower drives a CR-RC2 shaper of about 90 ns peaking, and a scaled replica of the reset transconductor cancels the reset's tail in the shaper, so the pulse above the baseline VBL is unipolar. A threshold circuit subtracts a differential DC threshold set from the bench, and a continuous-time comparator gives HIT. A test pulser injects a known charge for production test, and a self-biased bias block with its own start-up feeds every block from the supply alone. The channel follows the front end of FSSR2 (V. Re et al., "FSSR2, a Self-Triggered Low Noise Readout Chip for Silicon Strip Detectors", IEEE Transactions on Nuclear Science, 2006, section II-B).
 
 ```
-           VINJ_HI VINJ_LO TP_STROBE TP_EN                    VTHP VTHN
-                 |    |      |      |                           |   |
-              +--------------------+                            |   |
-              |  pulser            |                            |   |
-              |  Cinj 19.8 fF MIM  |                            |   |
-              +---------+----------+                            |   |
- strip   IN             |     +--------------+  +------------+  +-----------+  +------------+
- Cd, Rs --o-------------+-----| preamp_core  |->| shaper_cr  |->| threshold |=>| comparator |--> HIT
-                              | preamp_load  |  | shaper_lp  |  | diff. out |  +------------+
-                              | Cf 100 fF    |  | CR-RC2     |  +-----------+
-                              +--------------+  +------------+
-            bias: constant-gm reference, start-up, mirrors, VREF_PRE, VBL = VDD/4 ---> every block
+           VINJ_HI VINJ_LO TP_STROBE TP_EN                         VTHP VTHN
+                 |    |      |      |                                |   |
+              +--------------------+                                 |   |
+              |  pulser            |                                 |   |
+              |  Cinj 19.8 fF MIM  |                                 |   |
+              +---------+----------+                                 |   |
+ strip   IN             |     +----------------+  +--------------+  +-----------+  +------------+
+ Cd, Rs --o-------------+-----| preamp_core    |->| shaper_cr    |->| threshold |=>| comparator |--> HIT
+                              |  (drawn)       |  |  follower, C1|  | cascoded  |  +------------+
+                              | Cf 100 fF      |  | shaper_lp    |  | diff. out |
+                              | reset, replica |=>|  PZ into sum |  +-----------+
+                              | preamp_load    |  | CR-RC2       |
+                              +----------------+  +--------------+
+            bias: constant-gm reference, start-up, mirrors, VREF_PRE string,
+                  VBL ladder with separate filtered lines VBL_SH and VBL_THR ---> every block
 ```
 
-The channel is built so far as a schematic: every block is transistors (cells/, one leaf cell a file, the reasons for the sizes beside the devices). The drawn preamplifier core, the real-number model, the test-mode sequencer and the datasheet are not built yet; signoff/pending lists them with every row that is not met.
+The preamplifier core (input device, cascodes, reset transconductor, its pole-zero replica and Cf) is drawn in Magic from the kit's device generators by layout/preamp_core.tcl, checked with Magic and netgen, and every channel bench simulates it from its extraction (capacitance only). The other blocks are schematics. The real-number model, the test-mode sequencer and the datasheet are not built yet; signoff/pending lists them.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one run of `signoff run signoff/channel.toml` on 2026-12-22 at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The strip is 20 pF behind 10 ohm unless a row says otherwise.
+Every figure below comes from one run of `make test` on 2026-12-22 (`signoff run signoff/channel.toml`), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C), with the preamplifier core extracted from its layout and every other block a schematic. The strip is 20 pF behind 10 ohm unless a row says otherwise. signoff labels such a row "met on the schematic", because the run holds schematic blocks; each run's netlist under build/signoff/channel/spec/ holds the extracted core.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| ENC at 20 pF (.noise) | at most 1000 e | 822 | 715 | 871 | met on the schematic; the row asks for the extracted preamplifier core, not drawn yet |
-| ENC at 20 pF, stretch | at most 800 e | 822 | 715 | 871 | missed (stretch) |
-| Charge sensitivity | 90 to 150 mV/fC | 120.3 | 97.0 | 143.2 | met |
-| Peaking time | 65 to 125 ns | 88.9 | 108.4 | 71.9 | met |
-| Linearity 0.5 to 4 fC, stretch | at most 3 % | 3.99 | 3.14 | 0.99 | missed (stretch) |
-| Threshold dispersion, 30 mismatch samples | at most 500 e rms | 370 | not a row | not a row | met |
-| Preamplifier phase margin, 10 / 20 / 30 pF | at least 55 deg | 113.5 / 90.7 / 75.6 | 117.3 / 119.7 / 85.5 | 112.1 / 88.8 / 76.1 | met |
-| Shaper phase margin, worst stage | at least 55 deg | 59.5 | 61.3 | 58.4 | met |
+| ENC at 20 pF (.noise), extracted core, schematic shaper | at most 1000 e | 702 | 645 | 755 | met |
+| ENC at 20 pF, stretch | at most 800 e | 702 | 645 | 755 | met (stretch) |
+| Charge sensitivity | 90 to 150 mV/fC | 118.0 | 99.6 | 136.8 | met |
+| Charge sensitivity at 10 / 30 pF (own row) | 90 to 150 mV/fC | 119.9 / 115.5 | 101.2 / 97.6 | 139.7 / 133.0 | met |
+| Peaking time | 65 to 125 ns | 90.2 | 113.2 | 72.0 | met |
+| Peaking time at 10 / 30 pF (own row) | 65 to 125 ns | 86.5 / 93.9 | 108.8 / 117.4 | 68.6 / 75.3 | met |
+| Undershoot after 4 fC (own row) | at most 3 % of the peak | 1.14 | 0.64 | 1.86 | met |
+| Kick of a firing comparator (own row) | at most 2 % of the 1 fC peak | 0.017 | 0.008 | 0.065 | met |
+| Linearity 0.5 to 4 fC, stretch | at most 3 % | 0.07 | 0.27 | 0.68 | met (stretch) |
+| Threshold dispersion, 30 mismatch samples | at most 500 e rms | 437 | not a row | not a row | met |
+| Preamplifier phase margin, 10 / 20 / 30 pF | at least 55 deg | 78.7 / 85.0 / 87.8 | 78.4 / 84.8 / 87.6 | 79.7 / 85.8 / 88.6 | met |
+| Shaper phase margin, worst stage | at least 55 deg | 60.3 | 62.1 | 60.0 | met |
 | Bias current after start-up over intended | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
-| Bias settling after 90% of supply | at most 10 us | 1.09 | 2.51 | 0 (settled before) | met |
-| Test-mode sensitivity against external charge | within 10 % | 1.24 | 0.85 | 1.02 | met |
-| Idle power | at most 2.5 mW at tt | 1.89 | not a row | not a row | met |
+| Bias settling after 90% of supply | at most 10 us | 1.10 | 2.51 | 0 (settled before) | met |
+| Test-mode sensitivity against external charge | within 10 % | 0.39 | 0.00 | 0.08 | met |
+| Idle power | at most 2.5 mW at tt | 1.95 | not a row | not a row | met |
 | Hits for eight 2 fC, threshold 0.8 fC | 8 | 8 | 8 | 8 | met |
 | Hits for eight 0.4 fC, threshold 0.8 fC | 0 | 0 | 0 | 0 | met |
 | Model against transistors, 3 fC | within 5 % | not built | | | pending |
 | Sequencer bench, reset test, flow and slack | see the specification | not built | | | pending |
 
-The input device, an nfet_01v8_lvt of 1500/0.4 um at 0.8 mA, was chosen by `make optimise` (doc/optimise.csv and doc/enc_vs_w.png, schematic, tt, 1.8 V, 27 C): 822 e at 20 pF, where the best nfet_01v8 in the same box gives 1027 e. The reason stands beside the device in cells/preamp_core.sp.
+The ends of the strip range bind: ff_hot with 10 pF gives the highest gain and the shortest peaking, ss_cold with 30 pF the lowest gain and the longest. In the same run the gain sits 6.8% below its upper limit at the first end (139.7 mV/fC) and 8.4% above its lower limit at the second (97.6 mV/fC), and the peaking 5.5% above 65 ns (68.6 ns) and 6.1% below 125 ns (117.4 ns). The preamplifier's 10 to 90% rise at 30 pF is 23.5 ns at tt, 27.2 ns at ss_cold and 21.8 ns at ff_hot, and its loop crosses over at 32.4, 19.1 and 13.5 MHz at tt with 10, 20 and 30 pF (pulse and loop benches, same run).
+
+The drawn core (`signoff run signoff/preamp_core.toml`, same day) has no DRC error in the kit's KLayout deck or Magic's full rules, matches its schematic in netgen, covers 17379 um2, and gives a phase margin of 78.7, 78.4 and 79.7 deg at 10 pF at tt, ss_cold and ff_hot with its surroundings as schematics. doc/preamp_core.png shows it.
+
+The crossings that the three corners leave out (ff at 1.62 V and 70 C with low passives, ff at 1.62 V and -20 C with high passives, ss at 1.62 V and -20 C with low passives, ss at 1.62 V and 70 C with high passives, each with 10, 20 and 30 pF where a bench takes the strip) were run once by `make crossings` on the extracted core: every row is met there (doc/crossings.csv). The closest are the peaking time at ss with low passives, cold, 10 pF (65.7 ns against 65) and the shaper's phase margin there (56.8 deg against 55).
+
+The input device, an nfet_01v8_lvt of 1500/0.4 um at 0.8 mA, was chosen by `make optimise` (doc/optimise.csv and doc/enc_vs_w.png, schematic, tt, 1.8 V, 27 C, before the follower and the replica were added). The reason stands beside the device in cells/preamp_core.sp.
 
 ## Commands
 
     make            # the channel at typical: the pulse and hits benches at tt (signoff sim)
-    make test       # everything CI runs: unit tests, signoff run signoff/channel.toml whole, then signoff/pending
+    make test       # everything CI runs: unit tests, the layout, signoff run of both configurations, then signoff/pending
+    make layout     # draws the preamplifier core into build/layout/preamp_core.gds
+    make picture    # doc/preamp_core.png from that layout
+    make core       # signoff run signoff/preamp_core.toml alone
+    make crossings  # each block's shortest bench at the crossings (not in CI): doc/crossings.csv
     make optimise   # the input-device noise sweep (not in CI): doc/optimise.csv, doc/enc_vs_w.png
 
-`make test` needs ngspice and the SKY130 kit under PDK_ROOT, Python 3 with pytest and numpy (`make optimise` also matplotlib), and `signoff`, the sign-off command installed on the machine, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints; it is not a sign-off.
+`make test` needs ngspice, Magic, netgen and KLayout, the SKY130 kit under PDK_ROOT (default /opt/pdk), Python 3 with pytest and numpy (`make optimise` also matplotlib), and `signoff`, the sign-off command installed on the machine, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints; it is not a sign-off. A whole `make test` took 4 min 35 s of wall time and 29 CPU-minutes on 8 cores on 2026-12-22.
 
 ## Benches
 
-Plain ngspice decks under benches/; each instantiates the channel with the strip model and real source impedances of benches/board.sp. CPU time is one run of the deck at tt, as signoff wrote it on 2026-12-22, timed with /usr/bin/time (user seconds, one thread).
+Plain ngspice decks under benches/; each instantiates the channel with the strip model and real source impedances of benches/board.sp. CPU time is one run of the deck at tt from the `make test` run above, rerun under /usr/bin/time (user seconds, one thread), with the extracted core.
 
 | Bench | Figures | Step / maximum step | CPU at tt |
 |---|---|---|---|
-| pulse | gain_mv_fc, tpeak_ns, tail Vds of each pair at VBL | 0.1 ns / 0.5 ns | 3.3 s |
-| noise | enc_e (post: model/enc.py), noise_rms_uv | .noise 100 Hz to 1 GHz; 0.1 ns / 0.5 ns | 3.9 s |
-| loop | pm_deg, crossover (post: model/loopgain.py), at 10, 20, 30 pF | .ac | 0.9 s each strip |
-| shaper_loop | pm_deg of both shaper stages (post: model/loopgain.py) | .ac | 1.4 s |
-| threshold | offset_e, trip points, 2 us-pulse gain | 1 ns / 5 ns | 3.9 s each sample |
-| startup | iref_ratio, settle_us | 10 ns / 20 ns | 4.5 s |
-| testmode | err_pct, plate_settle_ns | 0.1 ns / 0.5 ns | 15.7 s |
-| power | power_mw | 1 ns / 10 ns | 0.9 s |
-| hits | fired_2fc, fired_0p4fc | 0.1 ns / 0.5 ns | 24.5 s |
-| linearity | dev_pct | 0.1 ns / 0.5 ns, one run a charge | 12.1 s |
+| pulse | gain_mv_fc, tpeak_ns, rise_ns (comparator quiet); kick_pct (same pulse, comparator firing); undershoot_pct (4 fC); baseline_offset_mv; tail Vds of each pair (post: model/pulse.py) | 0.1 ns / 0.5 ns | 29 s |
+| noise | enc_e (post: model/enc.py), noise_rms_uv | .noise 100 Hz to 1 GHz; 0.1 ns / 0.5 ns | 11 s |
+| loop | pm_deg, crossover (post: model/loopgain.py), at 10, 20, 30 pF | .ac | 5 s each strip |
+| shaper_loop | pm_deg of both shaper stages (post: model/loopgain.py) | .ac | 7 s |
+| threshold | offset_e, trip points, 2 us-pulse gain | 1 ns / 5 ns | 17 s each sample |
+| startup | iref_ratio, settle_us | 10 ns / 20 ns | 14 s |
+| testmode | err_pct, plate_settle_ns | 0.1 ns / 0.5 ns | 46 s |
+| power | power_mw | 1 ns / 10 ns | 3 s |
+| hits | fired_2fc, fired_0p4fc | 0.1 ns / 0.5 ns | 70 s |
+| linearity | dev_pct | 0.1 ns / 0.5 ns, one run a charge | 34 s |
+| core_loop | pm_deg at 10 pF on the drawn core (signoff/preamp_core.toml) | .ac | 4 s |
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells (bias, pulser, preamp_core, preamp_load, shaper_cr, shaper_lp, threshold, comparator) and the files that connect them (preamp.sp, shaper.sp, channel.sp) |
-| benches/ | ngspice benches and the board models |
-| model/ | post scripts of the benches (enc.py, loopgain.py, wrdata.py) |
+| layout/ | the Magic script of preamp_core and the script of its picture |
+| benches/ | ngspice benches, the board models and the crossings runner |
+| model/ | post scripts of the benches (enc.py, loopgain.py, pulse.py, wrdata.py) |
 | optimise/ | the input-device noise study and sweep of `make optimise` |
-| signoff/ | channel.toml, the unchanged specification limits channel.limits.toml, pending |
+| signoff/ | channel.toml, preamp_core.toml, the unchanged specification limits channel.limits.toml, pending |
 | tests/ | unit tests; tests/cases/ (inputs written here), tests/faults/ (planted-bug patches) |
-| doc/ | design_review.rst, failures.md, the optimisation results |
+| doc/ | design_review.rst, failures.md, crossings.csv, the optimisation results, preamp_core.png |

@@ -68,7 +68,11 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **Shorted dummies on the mirror node.** The reset pair was first drawn a b b a with a dummy at each end whose drain, gate and source sat on gf_mirror, in the pair's well on tail. Their channels inverted and put roughly 0.1 pF each between gf_mirror and tail, which moved the reset mirror's pole down into the reset loop and detuned the pole-zero cancellation: on the extracted core the undershoot at 4 fC read 4.2% and the tail one microsecond after the peak +7.9% (pulse bench, tt, 20 pF). Removing the dummies from the extracted netlist gave 1.7%. Moving the dummies to the FB side was worse, because their channels then coupled FB to tail and halved the charge gain. Fix: the pair is drawn a a b b b b a a with four fingers a device, whose outer strips are tail, and both dummies are tied wholly to tail.
 
-**Wiring capacitance of the reset's inner nodes.** With every wiring capacitor of the extracted core removed, the channel gave the schematic's figures (117.8 mV/fC, undershoot 0.73%). The undershoot left after the dummies came from the reset's tail (81 fF to VSS, mostly the n-well of its pair) and gf_mirror, whose time constants at a few nA are near the reset's own corner, while the replica's nodes, at ten times the current, did not matter. About 6.7 fF between FB or IN and OUT acts as extra Cf and costs about 6% of gain.
+**Wiring capacitance of the reset's inner nodes.** With every wiring capacitor of the extracted core removed, the channel gave the schematic's figures (117.8 mV/fC, undershoot 0.73%). The undershoot left after the dummies came from the reset's tail (81 fF to VSS, mostly the n-well of its pair) and gf_mirror, whose time constants at a few nA are near the reset's own corner, while the replica's nodes, at ten times the current, did not matter. About 6.7 fF between FB or IN and OUT acts as extra Cf and costs about 6% of gain. Fix: the reset's inner nodes and the tracks around them are wired locally with short metal3 jumpers, where every track first ran to risers about 100 um past the devices; gf_mirror went from 57 to 23 fF of wiring and tail from 163 to 126 fF, mostly the pair's n-well. C1 was made 3% larger for the wiring beside Cf, which lengthens the reset's decay. The undershoot on the extracted core is 1.14% at tt and 1.86% at ff_hot (make test run), against 0.83% and 1.61% on the schematic. A tighter n-well for the reset pair, about 18 fF less on tail, was estimated at 0.1% less undershoot and was not drawn.
 
 **Layout rule and LVS faults of the first draft.** Via1 spacing between the reset pair's and the replica pair's OUT columns (finger grids 0.3 um apart), a metal1 notch between a VDD via and the reset diode's ring tie, gate pads sized by the generator's viagate setting that came within 0.05 um of the diffusion columns at l = 2 and 8, port labels that Magic moved onto via layers, and the schematic's wire-load capacitors, which LVS refuses as ideal elements. Each was mended in the script or the schematic. Cf was first placed beside the cascodes, 110 um from IN, and was moved beside the input device.
+
+**Gain of 88.0 mV/fC at ss_cold with 30 pF on the extracted core.** The schematic's centring did not hold on the extracted core: about 6 fF of wiring between FB and OUT acts as extra Cf, and the heavier OUT slows the rise (16.2 against 13.2 ns at tt with 20 pF). Fix: C1 +3%, C2 -6% and the shaper's resistors about -3%, which bring both ends of the strip range back to about equal margin (gain 97.6 mV/fC at ss_cold with 30 pF and 139.7 at ff_hot with 10 pF in the make test run).
+
+**Metal2 spacing after the reset pair was widened.** The four-finger pair moved the reference diode's IB_GF strap 0.08 um from a tail gate strap of the replica on the same net. Fix: a metal2 spine joins the diode strap to the tail straps.
 
