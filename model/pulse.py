@@ -98,17 +98,22 @@ def fired(hit, supply):
     return max(hit) > 0.5 * supply[0]
 
 
-def quiet_figures(time, vectors):
-    shaper = vectors[SHAPER]
+def shaped_pulse(time, shaper, run):
+    """Baseline, time of the peak and height of the shaper's pulse."""
     base = mean(time, shaper, *BASELINE_WINDOW)
     t_peak, top = peak(time, shaper, *PEAK_WINDOW)
     height = top - base
     if not height > 0:
-        raise DataError(f"the shaper's peak lies {height * 1e3:.3g} mV from its baseline; a positive pulse is expected")
+        raise DataError(f"{run}: the shaper's peak lies {height * 1e3:.3g} mV from its baseline; "
+                        "a positive pulse is expected")
+    return base, t_peak, height
+
+
+def quiet_figures(time, vectors):
+    base, t_peak, height = shaped_pulse(time, vectors[SHAPER], "1 fC run")
 
     preamp = vectors[PREAMP]
     preamp_base = mean(time, preamp, *BASELINE_WINDOW)
-    _, preamp_times = window(time, time, *PEAK_WINDOW)
     _, preamp_window = window(time, preamp, *PEAK_WINDOW)
     step = min(preamp_window) - preamp_base
     if not step < 0:
@@ -140,11 +145,7 @@ def kick_percent(quiet_time, quiet, firing_time, firing, height):
 
 def large_figures(time, vectors):
     shaper = vectors[SHAPER]
-    base = mean(time, shaper, *BASELINE_WINDOW)
-    t_peak, top = peak(time, shaper, *PEAK_WINDOW)
-    height = top - base
-    if not height > 0:
-        raise DataError("the 4 fC pulse is not positive")
+    base, t_peak, height = shaped_pulse(time, shaper, "4 fC run")
     after = [value for t, value in zip(time, shaper) if t > t_peak]
     if len(after) < 3:
         raise DataError("the 4 fC run ends at its peak")
