@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Tian's probe has no place in an extracted netlist where IN and FB are one net; the same for the shaper loops.
      - medium
      - preamp_core has ports IN and FB, joined in preamp.sp. shaper_cr brings out SUM beside AIN, shaper_lp brings out FB beside AIN, joined in shaper.sp.
-     - loop and shaper_loop benches in signoff run; netgen's match of the drawn core, whose IN, FB and PZ are separate labelled ports, in signoff run of signoff/preamp_core.toml, with its own loop bench across FB and IN.
+     - loop and shaper_loop benches in signoff run; netgen's match of the drawn core, whose IN, FB and PZ are separate labelled ports, in signoff run of signoff/preamp_core.toml, whose row runs the loop bench across FB and IN at 10 pF.
    * - R7
      - The falling strobe injects -Q; at 25 ns high time the eighth peak is 53% low, and a single-injection bench cannot see it.
      - medium

@@ -77,7 +77,7 @@ Plain ngspice decks under benches/; each instantiates the channel with the strip
 |---|---|---|---|
 | pulse | gain_mv_fc, tpeak_ns, rise_ns (comparator quiet); kick_pct (same pulse, comparator firing); undershoot_pct (4 fC); baseline_offset_mv; tail Vds of each pair (post: model/pulse.py) | 0.1 ns / 0.5 ns | 29 s |
 | noise | enc_e (post: model/enc.py), noise_rms_uv | .noise 100 Hz to 1 GHz; 0.1 ns / 0.5 ns | 11 s |
-| loop | pm_deg, crossover (post: model/loopgain.py), at 10, 20, 30 pF | .ac | 5 s each strip |
+| loop | pm_deg, crossover (post: model/loopgain.py), at 10, 20, 30 pF; at 10 pF also the drawn core's row in signoff/preamp_core.toml | .ac | 5 s each strip |
 | shaper_loop | pm_deg of both shaper stages (post: model/loopgain.py) | .ac | 7 s |
 | threshold | offset_e, trip points, 2 us-pulse gain | 1 ns / 5 ns | 17 s each sample |
 | startup | iref_ratio, settle_us | 10 ns / 20 ns | 14 s |
@@ -85,7 +85,6 @@ Plain ngspice decks under benches/; each instantiates the channel with the strip
 | power | power_mw | 1 ns / 10 ns | 3 s |
 | hits | fired_2fc, fired_0p4fc | 0.1 ns / 0.5 ns | 70 s |
 | linearity | dev_pct | 0.1 ns / 0.5 ns, one run a charge | 34 s |
-| core_loop | pm_deg at 10 pF on the drawn core (signoff/preamp_core.toml) | .ac | 4 s |
 
 ## Layout of the project
 
