@@ -9,7 +9,7 @@ import enc
 from wrdata import DataError
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-SCRIPT = os.path.join(os.path.dirname(HERE), "model", "enc.py")
+SCRIPT = os.path.join(os.path.dirname(HERE), "benches", "enc.py")
 
 
 def log_grid(start, stop, per_decade):

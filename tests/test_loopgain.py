@@ -10,7 +10,7 @@ import loopgain
 from wrdata import DataError
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-SCRIPT = os.path.join(os.path.dirname(HERE), "model", "loopgain.py")
+SCRIPT = os.path.join(os.path.dirname(HERE), "benches", "loopgain.py")
 
 
 def two_pole(a0, p1, p2):

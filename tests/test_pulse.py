@@ -10,7 +10,7 @@ import pulse
 from wrdata import DataError
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-SCRIPT = os.path.join(os.path.dirname(HERE), "model", "pulse.py")
+SCRIPT = os.path.join(os.path.dirname(HERE), "benches", "pulse.py")
 CASES = os.path.join(HERE, "cases")
 
 START = pulse.PULSE_MIDDLE

@@ -75,10 +75,10 @@ Plain ngspice decks under benches/; each instantiates the channel with the strip
 
 | Bench | Figures | Step / maximum step | CPU at tt |
 |---|---|---|---|
-| pulse | gain_mv_fc, tpeak_ns, rise_ns (comparator quiet); kick_pct (same pulse, comparator firing); undershoot_pct (4 fC); baseline_offset_mv; tail Vds of each pair (post: model/pulse.py) | 0.1 ns / 0.5 ns | 29 s |
-| noise | enc_e (post: model/enc.py), noise_rms_uv | .noise 100 Hz to 1 GHz; 0.1 ns / 0.5 ns | 11 s |
-| loop | pm_deg, crossover (post: model/loopgain.py), at 10, 20, 30 pF; at 10 pF also the drawn core's row in signoff/preamp_core.toml | .ac | 5 s each strip |
-| shaper_loop | pm_deg of both shaper stages (post: model/loopgain.py) | .ac | 7 s |
+| pulse | gain_mv_fc, tpeak_ns, rise_ns (comparator quiet); kick_pct (same pulse, comparator firing); undershoot_pct (4 fC); baseline_offset_mv; tail Vds of each pair (post: benches/pulse.py) | 0.1 ns / 0.5 ns | 29 s |
+| noise | enc_e (post: benches/enc.py), noise_rms_uv | .noise 100 Hz to 1 GHz; 0.1 ns / 0.5 ns | 11 s |
+| loop | pm_deg, crossover (post: benches/loopgain.py), at 10, 20, 30 pF; at 10 pF also the drawn core's row in signoff/preamp_core.toml | .ac | 5 s each strip |
+| shaper_loop | pm_deg of both shaper stages (post: benches/loopgain.py) | .ac | 7 s |
 | threshold | offset_e, trip points, 2 us-pulse gain | 1 ns / 5 ns | 17 s each sample |
 | startup | iref_ratio, settle_us | 10 ns / 20 ns | 14 s |
 | testmode | err_pct, plate_settle_ns | 0.1 ns / 0.5 ns | 46 s |
@@ -92,8 +92,8 @@ Plain ngspice decks under benches/; each instantiates the channel with the strip
 |---|---|
 | cells/ | leaf cells (bias, pulser, preamp_core, preamp_load, shaper_cr, shaper_lp, threshold, comparator) and the files that connect them (preamp.sp, shaper.sp, channel.sp) |
 | layout/ | the Magic script of preamp_core and the script of its picture |
-| benches/ | ngspice benches, the board models and the crossings runner |
-| model/ | post scripts of the benches (enc.py, loopgain.py, pulse.py, wrdata.py) |
+| benches/ | ngspice benches, their post scripts (pulse.py, enc.py, loopgain.py, wrdata.py), the board models and the crossings runner |
+| model/ | the real-number model of the channel, its command bench and the s-curve fit |
 | optimise/ | the input-device noise study and sweep of `make optimise` |
 | signoff/ | channel.toml, preamp_core.toml, the unchanged specification limits channel.limits.toml, pending |
 | tests/ | unit tests; tests/cases/ (inputs written here), tests/faults/ (planted-bug patches) |

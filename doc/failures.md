@@ -42,7 +42,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **DC sweeps of the threshold.** The threshold bench first took its trip points from DC sweeps of VTHP. ngspice could not step from one point of the whole channel to the next by Newton iteration and fell back to dynamic gmin stepping at every point (about 1200 iterations and 0.3 s a point, 4 CPU-minutes a mismatch sample). Each point then restarted from scratch, so the comparator's state was lost and the hysteresis read zero. The cause is the preamplifier's reset loop, whose DC gain is about 10^7 through nA currents: with IN held by a source the same sweep needs about 90 iterations a point. Fix: the trip points come from a triangular ramp of VTHP at 10 mV/us with a 5 ns maximum step, which keeps the comparator's state; a sample takes about 6 s. Tolerance options (vntol, abstol, reltol, rshunt, gmin) were tried and changed nothing.
 
-**Phase past +180 degrees in the Sallen-Key loop.** The second stage's loop keeps its positive feedback closed inside the probed loop, so its phase rises from 0 to about +240 degrees at the crossover. A margin taken as 180 plus the unwrapped phase would read 420 degrees. Fix: model/loopgain.py takes the margin as 180 minus the magnitude of the wrapped phase, and rejects a loop whose gain is not positive at the lowest frequency.
+**Phase past +180 degrees in the Sallen-Key loop.** The second stage's loop keeps its positive feedback closed inside the probed loop, so its phase rises from 0 to about +240 degrees at the crossover. A margin taken as 180 plus the unwrapped phase would read 420 degrees. Fix: benches/loopgain.py takes the margin as 180 minus the magnitude of the wrapped phase, and rejects a loop whose gain is not positive at the lowest frequency.
 
 ## Optimisation sweep
 
