@@ -18,7 +18,6 @@ module sequencer (
     logic [5:0] phase;
     logic [7:0] strobes_left;
     logic       flushing;
-    logic       first_window;
     logic       window_hit;
     logic       clear;
     logic       captured;
@@ -26,12 +25,13 @@ module sequencer (
     logic       sync2;
 
     logic       window_end;
-    logic       tail;
     logic       count_hit;
 
     // hit capture
     // HIT may be shorter than a clock, so it clocks a flop of its own; the flop is held
-    // clear while idle and for the first cycle of every window, and clear comes from a flop
+    // clear while idle and in the last cycle of every window, and clear comes from a flop.
+    // a small test pulse with noise can fire within one cycle of its strobe, so the clear
+    // must end before the strobe rises
     wire capture_rst_n = rst_n & ~clear;
 
     always_ff @(posedge hit or negedge capture_rst_n)
@@ -49,11 +49,10 @@ module sequencer (
         end
 
     // window timing
-    // a window runs from one strobe's rising edge to the next; its first two cycles still
-    // belong to the window before, whose last capture is then leaving the synchroniser
+    // a window runs from one strobe's rising edge to the next; the first two cycles of a
+    // window still count for the window before, whose last capture is leaving the synchroniser
     assign window_end = busy && phase == PERIOD - 1;
-    assign tail = busy && phase <= 1;
-    assign count_hit = busy && sync2 && !window_hit && !(tail && first_window);
+    assign count_hit = busy && sync2 && !window_hit;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -62,16 +61,14 @@ module sequencer (
             phase <= '0;
             strobes_left <= '0;
             flushing <= 1'b0;
-            first_window <= 1'b0;
             tp_strobe <= 1'b0;
             clear <= 1'b1;
         end else if (!busy) begin
-            clear <= 1'b1;
+            clear <= !start || n_strobes == 0;
             if (start) begin
                 busy <= 1'b1;
                 done <= 1'b0;
                 phase <= '0;
-                first_window <= 1'b1;
                 flushing <= n_strobes == 0;
                 strobes_left <= n_strobes - 8'd1;
                 tp_strobe <= n_strobes != 0;
@@ -84,12 +81,11 @@ module sequencer (
             clear <= 1'b1;
         end else begin
             phase <= window_end ? '0 : phase + 6'd1;
-            clear <= window_end;
+            clear <= flushing || phase == PERIOD - 2 || (window_end && strobes_left == 0);
             if (window_end) begin
                 if (strobes_left == 0) flushing <= 1'b1;
                 else strobes_left <= strobes_left - 8'd1;
             end
-            if (phase == 1) first_window <= 1'b0;
             tp_strobe <= !flushing && !(window_end && strobes_left == 0)
                          && (window_end || phase < HIGH - 1);
         end
