@@ -127,6 +127,32 @@ def test_uncertainties_match_the_scatter():
     assert abs(np.mean(pulls, axis=0)).max() < 0.3
 
 
+def test_pair_uncertainties_match_the_scatter():
+    # 120 mV/fC, 800 e (15.38 mV), offset -4 mV; scans at 1 and 3 fC with 100 and 400 strobes
+    # a point, so that their uncertainties differ and a swap of the two shows
+    generator = np.random.default_rng(11)
+    sigma = 800.0 / ELECTRONS_PER_FC * 120.0
+    scans = []
+    for charge, strobes in ((1.0, 100), (3.0, 400)):
+        mu = -4.0 + 120.0 * charge
+        threshold = np.arange(mu - 5 * sigma, mu + 5 * sigma, 1.0)
+        scans.append((charge, strobes, threshold, fraction(threshold, mu, sigma)))
+    pulls = []
+    for _ in range(150):
+        fits = []
+        for charge, strobes, threshold, expected in scans:
+            result = scurve.fit(threshold, [strobes] * len(threshold), generator.binomial(strobes, expected))
+            result.update(charge_fc=charge, file=f"{charge:g} fC")
+            fits.append(result)
+        figures = scurve.pair(*fits)
+        pulls.append([(figures["gain_mv_fc"] - 120.0) / figures["gain_unc_mv_fc"],
+                      (figures["offset_mv"] + 4.0) / figures["offset_unc_mv"],
+                      (figures["enc_e"] - 800.0) / figures["enc_unc_e"]])
+    spread = np.std(pulls, axis=0)
+    assert np.all((spread > 0.75) & (spread < 1.3)), spread
+    assert abs(np.mean(pulls, axis=0)).max() < 0.3
+
+
 def test_written_case_known_answer():
     # 100 strobes a point, hits rounded from mu = 120 mV and sigma = 6 mV
     result = scurve.fit_scan(scurve.read_scan(os.path.join(CASES, "good.txt")))
@@ -137,7 +163,7 @@ def test_written_case_known_answer():
     assert result["sigma_mv"] == pytest.approx(6.0, rel=0.03)
 
 
-def test_crossing_near_the_first_point(tmp_path):
+def test_crossing_near_the_first_point():
     # the scan starts half a sigma below mu, so the 84% point lies outside it
     threshold = np.arange(117.0, 150.0, 0.5)
     hits = np.rint(1e6 * fraction(threshold, 120.0, 6.0)).astype(int)
@@ -343,6 +369,7 @@ BAD_CASES = [
     ("hits_over_strobes.txt", "101 hits from 100 strobes"),
     ("negative_hits.txt", "hits is negative"),
     ("fractional_strobes.txt", "strobes is not an integer"),
+    ("zero_strobes.txt", "no strobes"),
     ("negative_charge.txt", "negative charge"),
     ("falling_thresholds.txt", "does not rise"),
     ("too_few.txt", "2 points, the fit needs at least 3"),
@@ -368,6 +395,19 @@ def test_bad_scan_fails_on_the_command_line(tmp_path, name, message):
     result = run("--out", out, os.path.join(CASES, name), high)
     assert_failed(result, out)
     assert message in result.stderr
+
+
+@pytest.mark.parametrize("threshold, strobes, hits, message", [
+    ([1.0, 2.0, 3.0], [10, 10], [9, 5, 1], "differ in length"),
+    ([1.0, 3.0, 2.0], [10, 10, 10], [9, 5, 1], "strictly rising"),
+    ([1.0, float("nan"), 3.0], [10, 10, 10], [9, 5, 1], "strictly rising"),
+    ([1.0, 2.0, 3.0], [10, 0, 10], [9, 0, 1], "strobes must be positive"),
+    ([1.0, 2.0, 3.0], [10, 10, 10], [11, 5, 1], "hits between 0 and strobes"),
+    ([1.0, 2.0, 3.0], [10, 10, 10], [9, -5, 1], "hits between 0 and strobes"),
+])
+def test_bad_points_fail(threshold, strobes, hits, message):
+    with pytest.raises(DataError, match=message):
+        scurve.fit(threshold, strobes, hits)
 
 
 @pytest.mark.parametrize("build, message", [
