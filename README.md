@@ -67,7 +67,7 @@ The input device, an nfet_01v8_lvt of 1500/0.4 um at 0.8 mA, was chosen by `make
     make crossings  # each block's shortest bench at the crossings (not in CI): doc/crossings.csv
     make optimise   # the input-device noise sweep (not in CI): doc/optimise.csv, doc/enc_vs_w.png
 
-`make test` needs ngspice, Magic, netgen and KLayout, the SKY130 kit under PDK_ROOT (default /opt/pdk), Python 3 with pytest and numpy (`make optimise` also matplotlib), and `signoff`, the sign-off command installed on the machine, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints; it is not a sign-off. A whole `.ci/run` on a fresh clone with an empty HOME took 5 min 18 s of wall time and 32 CPU-minutes on 8 cores on 2026-12-22, installs included.
+`make test` needs ngspice, Magic, netgen and KLayout, the SKY130 kit under PDK_ROOT (default /opt/pdk), Python 3 with pytest, numpy and scipy (`make optimise` also matplotlib), and `signoff`, the sign-off command installed on the machine, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints; it is not a sign-off. A whole `.ci/run` on a fresh clone with an empty HOME took 5 min 18 s of wall time and 32 CPU-minutes on 8 cores on 2026-12-22, installs included.
 
 ## Benches
 
