@@ -19,8 +19,16 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from wrdata import DataError, read  # noqa: E402
 import enc  # noqa: E402
 import pulse  # noqa: E402
+import scurve  # noqa: E402
 
 CHARGE_FC = 3.0
+ELECTRONS_PER_FC = 6241.5
+# threshold scans: two test-pulse charges, each over five noise sigmas either side of its
+# expected 50% point, with a burst of strobes at each threshold
+SCAN_CHARGES_FC = (1.0, 3.0)
+SCAN_SIGMAS = 5.0
+SCAN_POINTS = 25
+SCAN_STROBES = 100
 PULSE_MIDDLE = 1.00125e-6
 RAMP_DOWN = (1.0e-6, 4.0e-6)
 RAMP_UP = (4.0e-6, 7.0e-6)
@@ -131,6 +139,19 @@ def model_peak(output):
     return value
 
 
+def scan_ranges(parameters):
+    """First threshold and step of each scan, from what a tester knows of the corner."""
+    sigma_mv = parameters["enc_e"] / ELECTRONS_PER_FC * parameters["gain_mv_fc"]
+    if not sigma_mv > 0:
+        raise DataError(f"a noise of {sigma_mv} mV leaves nothing to scan")
+    step = 2 * SCAN_SIGMAS * sigma_mv / (SCAN_POINTS - 1)
+    ranges = []
+    for charge in SCAN_CHARGES_FC:
+        middle = charge * parameters["gain_mv_fc"] + parameters["trip_down_mv"]
+        ranges.append((charge, middle - SCAN_SIGMAS * sigma_mv, step))
+    return ranges
+
+
 def agreement_pct(model_mv, transistor_mv):
     if not transistor_mv > 0:
         raise DataError(f"the transistors' peak is {transistor_mv} mV")
@@ -210,6 +231,27 @@ def main():
         output = run(["vvp", "-n", "amplitude.vvp", "+params=model.params", f"+seed={seed}",
                       f"+charge_fc={CHARGE_FC}"], folder, ICARUS_LIMIT_S, "amplitude")
         model_mv = model_peak(output)
+
+        run(["iverilog", "-g2012", "-o", "scan.vvp", os.path.join(HERE, "channel.sv"),
+             os.path.join(HERE, "scan_tb.sv"), os.path.join(ROOT, "rtl", "sequencer.sv")],
+            folder, ICARUS_LIMIT_S, "scan_build")
+        scans = []
+        for index, (charge, start, step) in enumerate(scan_ranges(parameters), start=1):
+            name = f"scan_{charge:g}fc.txt"
+            run(["vvp", "-n", "scan.vvp", "+params=model.params", f"+seed={int(seed) + index}",
+                 f"+charge_fc={charge}", f"+from_mv={start:.6g}", f"+step_mv={step:.6g}",
+                 f"+points={SCAN_POINTS}", f"+strobes={SCAN_STROBES}", f"+out={name}"],
+                folder, ICARUS_LIMIT_S, f"scan_{index}")
+            scans.append(os.path.join(folder, name))
+        given = os.path.join(folder, "scan_given.params")
+        with open(given, "w") as handle:
+            handle.write(f"gain_mv_fc {parameters['gain_mv_fc']:.6g}\nenc_e {parameters['enc_e']:.6g}\n"
+                         f"offset_mv {parameters['trip_down_mv']:.6g}\n")
+        summary = scurve.summarize(scans, given)
+        scurve.write_summary(os.path.join(folder, "scan_summary.json"), summary)
+    except scurve.DataError as error:
+        print(f"run.py: threshold scan: {error}", file=sys.stderr)
+        return 1
     except (KeyError, ValueError):
         print("run.py: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 1
@@ -222,6 +264,8 @@ def main():
     print(f"model_peak_mv = {model_mv:.5g}")
     print(f"transistor_peak_mv = {transistor_mv:.5g}")
     print(f"amp_err_pct = {agreement_pct(model_mv, transistor_mv):.4g}")
+    for name in ("gain_mv_fc", "offset_mv", "enc_e", "gain_err_pct", "offset_err_mv", "enc_err_pct"):
+        print(f"scan_{name} = {summary[name]:.5g}")
     return 0
 
 
