@@ -1,0 +1,5 @@
+# the flow's timing metrics take the worst of all corners, so each corner is added here
+foreach corner $::env(CORNERS) {
+  utl::metric_float "timing__setup__ws__corner:$corner" [worst_slack -corner $corner -max]
+  utl::metric_float "timing__hold__ws__corner:$corner" [worst_slack -corner $corner -min]
+}
