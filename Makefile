@@ -5,7 +5,7 @@ CONFIG := signoff/channel.toml
 CORE := signoff/preamp_core.toml
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all pulse hits unit signoff layout picture core pending test optimise crossings clean
+.PHONY: all pulse hits unit signoff layout picture core pending test optimise crossings flow clean
 
 all: pulse hits
 
@@ -53,6 +53,10 @@ optimise:
 	  echo "nfet_01v8_lvt:"; \
 	  grep -E '^ w l nf|^[0-9]+ [0-9.]+ ' build/optimise/device_noise_lvt.log; } > doc/device_noise.txt
 	$(PYTHON) optimise/sweep.py
+
+# the sequencer through the stock OpenROAD flow, with its figures
+flow:
+	$(PYTHON) flow/flow.py build/flow
 
 # each block's shortest bench at the crossings of the ranges (not in CI): doc/crossings.csv
 crossings:

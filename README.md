@@ -64,6 +64,7 @@ The input device, an nfet_01v8_lvt of 1500/0.4 um at 0.8 mA, was chosen by `make
     make layout     # draws the preamplifier core into build/layout/preamp_core.gds
     make picture    # doc/preamp_core.png from that layout
     make core       # signoff run signoff/preamp_core.toml alone
+    make flow       # the test-mode sequencer through the stock OpenROAD flow into build/flow, printing its slack and violations
     make crossings  # each block's shortest bench at the crossings (not in CI): doc/crossings.csv
     make optimise   # the input-device noise sweep (not in CI): doc/optimise.csv, doc/enc_vs_w.png
 
