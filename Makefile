@@ -5,11 +5,11 @@ CONFIG := signoff/channel.toml
 CORE := signoff/preamp_core.toml
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all pulse hits unit signoff layout picture core pending test optimise crossings flow clean
+.PHONY: all pulse hits model unit signoff layout picture core pending test optimise crossings flow curves clean
 
-all: pulse hits
+all: pulse hits model
 
-pulse hits:
+pulse hits model:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 unit:
@@ -57,6 +57,14 @@ optimise:
 # the sequencer through the stock OpenROAD flow, with its figures
 flow:
 	$(PYTHON) flow/flow.py build/flow
+
+# the datasheet's curves (not in CI): doc/pulses.png, doc/enc_strip.png, doc/scurves.png
+curves: layout
+	$(SIGNOFF) sim $(CONFIG) pulse model --corner tt,ss_cold,ff_hot --samples 0 -j 6 --out build/curves/rows
+	# the enc rows hold at 20 pF, so a strip beyond it can miss them and make signoff exit 1;
+	# figures.py then fails on any point that the sweep did not leave
+	-$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --samples 0 -j 6 --at cdet=5p,10p,15p,20p,25p,30p --out build/curves/noise
+	$(PYTHON) doc/figures.py
 
 # each block's shortest bench at the crossings of the ranges (not in CI): doc/crossings.csv
 crossings:
