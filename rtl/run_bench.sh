@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# usage: rtl/run_bench.sh sequencer, from the project root
+# usage: rtl/run_bench.sh sequencer|sequencer_reset, from the project root
 set -euo pipefail
 
 bench=$1
@@ -10,6 +10,10 @@ case $bench in
     sequencer)
         sources=(rtl/sequencer.sv model/channel.sv rtl/sequencer_tb.sv)
         figures=(failures checks)
+        ;;
+    sequencer_reset)
+        sources=(rtl/sequencer.sv rtl/sequencer_reset_tb.sv)
+        figures=(unknown_outputs)
         ;;
     *)
         echo "run_bench: no bench named $bench" >&2
