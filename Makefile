@@ -58,8 +58,8 @@ optimise:
 flow:
 	$(PYTHON) flow/flow.py build/flow
 
-# the datasheet's curves (not in CI): doc/pulses.png, doc/enc_strip.png, doc/scurves.png
-curves: layout
+# the datasheet's curves (not in CI): doc/pulses.png, doc/enc_strip.png, doc/scurves.png, doc/sequencer_routed.png
+curves: layout flow
 	$(SIGNOFF) sim $(CONFIG) pulse model --corner tt,ss_cold,ff_hot --samples 0 -j 6 --out build/curves/rows
 	# the enc rows hold at 20 pF, so a strip beyond it can miss them and make signoff exit 1;
 	# figures.py then fails on any point that the sweep did not leave

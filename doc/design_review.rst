@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The falling strobe injects -Q; at 25 ns high time the eighth peak is 53% low, and a single-injection bench cannot see it.
      - medium
      - The testmode bench drives the sequencer's pattern (8 strobes 1 us apart, 175 ns high, 1 ns edges behind 50 ohm) and takes the mean of the eight peaks.
-     - testmode bench at every corner in signoff run; the sequencer's strobe-width check is not built yet.
+     - testmode bench at every corner in signoff run; the sequencer testbench checks every strobe's width (7 cycles) and spacing (40 cycles) (sequencer_failures row).
    * - R8
      - At ss_cold a level near 0.87 V settles through megohms, cutting the peak by about 30%.
      - medium
@@ -95,5 +95,5 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R17
      - A model that applied the reset's decay, which the shaper now cancels, would lose 5 to 7% of the peak against the transistors.
      - medium
-     - The pulse bench prints the residual tail one microsecond after the peak (tail_1us_pct) for the model to take. The model is not built yet.
-     - model_agreement row, pending in signoff/pending.
+     - model/channel.sv takes the charge step into a CR-RC2 of the corner's peaking time with a slow exponential beside the differentiator, weighted to give the residual tail that a 1 fC transistor run shows one microsecond after the peak at that corner; the reset's own decay is not applied. Gain, peaking, tail, ENC and trip points come from model/blocks.sp on the corner's netlist.
+     - model_agreement row (model bench, every corner, extracted core) in signoff run: -0.58% at tt, -0.60% at ss_cold, -1.15% at ff_hot (make test run of 2026-12-22).

@@ -4,6 +4,7 @@
 doc/pulses.png    shaper output for 1 fC and 4 fC at the three corners (pulse bench)
 doc/enc_strip.png ENC against strip capacitance at the three corners (noise bench)
 doc/scurves.png   threshold scans of the model and their fits at the three corners (model bench)
+doc/sequencer_routed.png  the routed sequencer, from the picture that the stock flow leaves (make flow)
 """
 
 import glob
@@ -29,6 +30,7 @@ from wrdata import read  # noqa: E402
 CORNERS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 ROWS = os.path.join(ROOT, "build", "curves", "rows", "spec")
 NOISE = os.path.join(ROOT, "build", "curves", "noise", "spec", "noise")
+ROUTED = os.path.join(ROOT, "build", "flow", "reports", "sky130hd", "sequencer", "base", "final_routing.webp.png")
 SOURCE = ("make curves: signoff sim of the {bench} bench, drawn preamplifier core extracted (C only), "
           "other blocks schematic")
 
@@ -117,7 +119,15 @@ def scurves():
     figure.savefig(os.path.join(HERE, "scurves.png"))
 
 
+def routed():
+    from PIL import Image
+
+    picture = Image.open(ROUTED).convert("RGB").resize((400, 400), Image.LANCZOS)
+    picture.quantize(colors=32).save(os.path.join(HERE, "sequencer_routed.png"), optimize=True)
+
+
 def main():
+    routed()
     pulses()
     enc_strip()
     scurves()

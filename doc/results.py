@@ -123,7 +123,7 @@ def section(configuration, folder):
         wheres = {where.split(" ", 1)[1] for where, _, _ in points if " cdet=" in where}
         if wheres:
             about = f"{about} ({' / '.join(sorted(wheres, key=lambda w: float(w.split('=')[1][:-1])))})"
-        source = SOURCES.get(name, "drawn core alone, extracted" if configuration == "preamp_core" else TRANSISTORS)
+        source = SOURCES.get(name, "drawn-core configuration: extracted core, other blocks schematic" if configuration == "preamp_core" else TRANSISTORS)
         limit_text = f"{limit} {unit}".strip()
         lines.append(f"| {about} | {limit_text} | " + " | ".join(cell(points, corner) for corner in CORNERS)
                      + f" | {source} |")

@@ -20,7 +20,7 @@ One low-noise, self-triggered readout channel for a silicon microstrip tracker o
                   VBL ladder with separate filtered lines VBL_SH and VBL_THR ---> every block
 ```
 
-The preamplifier core (input device, cascodes, reset transconductor, its pole-zero replica and Cf) is drawn in Magic from the kit's device generators by layout/preamp_core.tcl, checked with Magic and netgen, and every channel bench simulates it from its extraction (capacitance only). The other blocks are schematics. The real-number model, the test-mode sequencer and the datasheet are not built yet; signoff/pending lists them.
+The preamplifier core (input device, cascodes, reset transconductor, its pole-zero replica and Cf) is drawn in Magic from the kit's device generators by layout/preamp_core.tcl, checked with Magic and netgen, and every channel bench simulates it from its extraction (capacitance only). The other blocks are schematics. A real-number SystemVerilog model of the channel (model/channel.sv) takes its parameters from short transistor runs at each corner and runs the threshold scans that a tester would. The test-mode sequencer (rtl/sequencer.sv) fires bursts of test pulses at 40 MHz and counts hits, and goes through the stock OpenROAD flow for sky130hd. doc/datasheet.md is the reference for a designer who places the channel.
 
 ## Results
 
@@ -46,12 +46,19 @@ Every figure below comes from one run of `make test` on 2026-12-22 (`signoff run
 | Idle power | at most 2.5 mW at tt | 1.95 | not a row | not a row | met |
 | Hits for eight 2 fC, threshold 0.8 fC | 8 | 8 | 8 | 8 | met |
 | Hits for eight 0.4 fC, threshold 0.8 fC | 0 | 0 | 0 | 0 | met |
-| Model against transistors, 3 fC | within 5 % | not built | | | pending |
-| Sequencer bench, reset test, flow and slack | see the specification | not built | | | pending |
+| Model against transistors, peak for 3 fC (model bench) | within 5 % | -0.58 | -0.60 | -1.15 | met |
+| Sequencer testbench: failed checks / checks (RTL around the model, Icarus) | 0 / at least 100 | 0 / 1397 | not a row | not a row | met |
+| Sequencer outputs unknown after reset (Icarus) | 0 | 0 | not a row | not a row | met |
+| Sequencer through the stock flow: violations, period, derate | 0, at most 25 ns, at least 5 % | 0, 25 ns, 5 % | not a row | not a row | met |
+| Sequencer setup / hold slack at the flow's slow and fast corners | at least 0 ns | slow 15.65 / 0.863, fast 18.54 / 0.089 | not a row | not a row | met |
+
+The model rows compare the model with the transistors of the same run, and the model's threshold scans recover the gain it was given within 0.42% and the ENC within 2.6% at the three corners (doc/datasheet.md, model bench of the same run). The sequencer's rows are taken once and stand under tt, and the flow times its own slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners in one run. The flow's `make lvs` fails as installed on this machine and is not run, so the routed sequencer is not compared with its netlist.
 
 The ends of the strip range bind: ff_hot with 10 pF gives the highest gain and the shortest peaking, ss_cold with 30 pF the lowest gain and the longest. In the same run the gain sits 6.8% below its upper limit at the first end (139.7 mV/fC) and 8.4% above its lower limit at the second (97.6 mV/fC), and the peaking 5.5% above 65 ns (68.6 ns) and 6.1% below 125 ns (117.4 ns). The preamplifier's 10 to 90% rise at 30 pF is 23.5 ns at tt, 27.2 ns at ss_cold and 21.8 ns at ff_hot, and its loop crosses over at 32.4, 19.1 and 13.5 MHz at tt with 10, 20 and 30 pF (pulse and loop benches, same run).
 
 The drawn core (`signoff run signoff/preamp_core.toml`, same day) has no DRC error in the kit's KLayout deck or Magic's full rules, matches its schematic in netgen, covers 17379 um2, and gives a phase margin of 78.7, 78.4 and 79.7 deg at 10 pF at tt, ss_cold and ff_hot with its surroundings as schematics. doc/preamp_core.png shows it.
+
+Four planted faults, each a patch that signoff applies to a copy, must make their rows fail in every run: the first shaper stage's C2 drawn at half its length (gain row), the low-pass stage's second resistor at 17 um instead of 170 um, which moves the model's gain and peaking (peaking row), a dropped via in the drawn core's pole-zero mirror (LVS of the core), and the sequencer's hit capture cleared in the cycle after each strobe (sequencer testbench). The make test run above caught all four.
 
 The crossings that the three corners leave out (ff at 1.62 V and 70 C with low passives, ff at 1.62 V and -20 C with high passives, ss at 1.62 V and -20 C with low passives, ss at 1.62 V and 70 C with high passives, each with 10, 20 and 30 pF where a bench takes the strip) were run once by `make crossings` on the extracted core: every row is met there (doc/crossings.csv). The closest are the peaking time at ss with low passives, cold, 10 pF (65.7 ns against 65) and the shaper's phase margin there (56.8 deg against 55).
 
@@ -59,16 +66,17 @@ The input device, an nfet_01v8_lvt of 1500/0.4 um at 0.8 mA, was chosen by `make
 
 ## Commands
 
-    make            # the channel at typical: the pulse and hits benches at tt (signoff sim)
+    make            # the channel at typical: the pulse, hits and model benches at tt (signoff sim)
     make test       # everything CI runs: unit tests, the layout, signoff run of both configurations, then signoff/pending
     make layout     # draws the preamplifier core into build/layout/preamp_core.gds
     make picture    # doc/preamp_core.png from that layout
     make core       # signoff run signoff/preamp_core.toml alone
     make flow       # the test-mode sequencer through the stock OpenROAD flow into build/flow, printing its slack and violations
+    make curves     # the datasheet's curves (not in CI): doc/pulses.png, doc/enc_strip.png, doc/scurves.png
     make crossings  # each block's shortest bench at the crossings (not in CI): doc/crossings.csv
     make optimise   # the input-device noise sweep (not in CI): doc/optimise.csv, doc/enc_vs_w.png
 
-`make test` needs ngspice, Magic, netgen and KLayout, the SKY130 kit under PDK_ROOT (default /opt/pdk), Python 3 with pytest, numpy and scipy (`make optimise` also matplotlib), and `signoff`, the sign-off command installed on the machine, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints; it is not a sign-off. A whole `.ci/run` on a fresh clone with an empty HOME took 5 min 18 s of wall time and 32 CPU-minutes on 8 cores on 2026-12-22, installs included.
+`make test` needs ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD, the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow) with GNU time, the SKY130 kit under PDK_ROOT (default /opt/pdk), Python 3 with pytest, numpy, scipy and PyYAML (`make optimise` and `make curves` also matplotlib), and `signoff`, the sign-off command installed on the machine, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints; it is not a sign-off. A whole `.ci/run` on a fresh clone with an empty HOME took 5 min 18 s of wall time and 32 CPU-minutes on 8 cores on 2026-12-22, installs included.
 
 ## Benches
 
@@ -86,6 +94,9 @@ Plain ngspice decks under benches/; each instantiates the channel with the strip
 | power | power_mw | 1 ns / 10 ns | 3 s |
 | hits | fired_2fc, fired_0p4fc | 0.1 ns / 0.5 ns | 70 s |
 | linearity | dev_pct | 0.1 ns / 0.5 ns, one run a charge | 34 s |
+| model | amp_err_pct, the model's parameters and the scans' gain and ENC (command: model/run.py runs model/blocks.sp, then model/channel.sv under Icarus) | 0.1 ns / 0.5 ns for the pulses, 1 ns / 5 ns for the trip ramp; the model in 1 ns steps | 63 s (about 32 s of ngspice, the rest Icarus) |
+| sequencer, sequencer_reset | failures, checks; unknown_outputs (command: rtl/run_bench.sh, Icarus) | | 5.5 s both |
+| flow | violations, period_ns, derate_pct, four slacks (command: flow/flow.py, stock flow to finish on 3 cores) | | about 112 s |
 
 ## Layout of the project
 
@@ -94,8 +105,10 @@ Plain ngspice decks under benches/; each instantiates the channel with the strip
 | cells/ | leaf cells (bias, pulser, preamp_core, preamp_load, shaper_cr, shaper_lp, threshold, comparator) and the files that connect them (preamp.sp, shaper.sp, channel.sp) |
 | layout/ | the Magic script of preamp_core and the script of its picture |
 | benches/ | ngspice benches, their post scripts (pulse.py, enc.py, loopgain.py, wrdata.py), the board models and the crossings runner |
-| model/ | the real-number model of the channel, its command bench and the s-curve fit |
+| model/ | the real-number model of the channel (channel.sv), its command bench (run.py, blocks.sp, amplitude_tb.sv, scan_tb.sv) and the s-curve fit (scurve.py) |
+| rtl/ | the test-mode sequencer, its testbench and reset test, and the script that runs them |
+| flow/ | the stock flow's configuration and SDC for the sequencer, and flow.py, which runs it and reads its reports |
 | optimise/ | the input-device noise study and sweep of `make optimise` |
 | signoff/ | channel.toml, preamp_core.toml, the unchanged specification limits channel.limits.toml, pending |
 | tests/ | unit tests; tests/cases/ (inputs written here), tests/faults/ (planted-bug patches) |
-| doc/ | design_review.rst, failures.md, crossings.csv, the optimisation results, preamp_core.png |
+| doc/ | datasheet.md with its curves and the scripts that make them (figures.py, results.py), design_review.rst, failures.md, crossings.csv, the optimisation results, preamp_core.png |

@@ -76,3 +76,7 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **Metal2 spacing after the reset pair was widened.** The four-finger pair moved the reference diode's IB_GF strap 0.08 um from a tail gate strap of the replica on the same net. Fix: a metal2 spine joins the diode strap to the tail straps.
 
+
+## Test-mode sequencer
+
+**Hits lost at low thresholds (first cut).** The capture flop that HIT clocks was held clear in the first clock cycle after each strobe. A test pulse with noise on it crosses a low threshold within that cycle, and a HIT that rose there and was still high when the clear ended left no edge to capture. The model's threshold scan at 1 fC and tt counted 80 of 100 windows at a 50 mV threshold against 100 at 71 mV, and the sequencer testbench counted 1 of 8 for 2 fC against 60 mV. Fix: the flop is held clear in the last cycle before each strobe instead, when no pulse of that window can still arrive. The planted logic fault puts the old clear back.
