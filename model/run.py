@@ -29,7 +29,6 @@ SCAN_CHARGES_FC = (1.0, 3.0)
 SCAN_SIGMAS = 5.0
 SCAN_POINTS = 25
 SCAN_STROBES = 100
-PULSE_MIDDLE = 1.00125e-6
 RAMP_DOWN = (1.0e-6, 4.0e-6)
 RAMP_UP = (4.0e-6, 7.0e-6)
 # the preamplifier's decay is read between these times after the injection
@@ -55,7 +54,7 @@ def pulse_parameters(time, shaper, preamp):
     tail = pulse.interpolate(time, shaper, later) - base
 
     preamp_base = pulse.mean(time, preamp, *pulse.BASELINE_WINDOW)
-    first, second = (pulse.interpolate(time, preamp, PULSE_MIDDLE + at) - preamp_base
+    first, second = (pulse.interpolate(time, preamp, pulse.PULSE_MIDDLE + at) - preamp_base
                      for at in DECAY_TIMES)
     if first == 0 or second / first <= 0 or abs(second) >= abs(first):
         raise DataError(f"the preamplifier's step does not decay ({first * 1e3:.4g} mV, "
@@ -63,7 +62,7 @@ def pulse_parameters(time, shaper, preamp):
     decay_ns = (DECAY_TIMES[1] - DECAY_TIMES[0]) / math.log(first / second) * 1e9
     return {
         "gain_mv_fc": height * 1e3,
-        "tpeak_ns": (t_peak - PULSE_MIDDLE) * 1e9,
+        "tpeak_ns": (t_peak - pulse.PULSE_MIDDLE) * 1e9,
         "tail_pct": tail / height * 100,
         "tail_tau_ns": decay_ns,
     }, height

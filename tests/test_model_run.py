@@ -6,6 +6,7 @@ import sys
 
 import pytest
 
+import pulse
 import run
 from wrdata import DataError
 
@@ -13,7 +14,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 CASES = os.path.join(HERE, "cases")
 
-MIDDLE = run.PULSE_MIDDLE
+MIDDLE = pulse.PULSE_MIDDLE
 STEP = 1e-9
 
 
