@@ -76,7 +76,7 @@ The input device, an nfet_01v8_lvt of 1500/0.4 um at 0.8 mA, was chosen by `make
     make crossings  # each block's shortest bench at the crossings (not in CI): doc/crossings.csv
     make optimise   # the input-device noise sweep (not in CI): doc/optimise.csv, doc/enc_vs_w.png
 
-`make test` needs ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD, the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow) with GNU time, the SKY130 kit under PDK_ROOT (default /opt/pdk), Python 3 with pytest, numpy, scipy and PyYAML (`make optimise` and `make curves` also matplotlib), and `signoff`, the sign-off command installed on the machine, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints; it is not a sign-off. A whole `.ci/run` on a fresh clone with an empty HOME took 5 min 18 s of wall time and 32 CPU-minutes on 8 cores on 2026-12-22, installs included.
+`make test` needs ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD, the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow) with GNU time, the SKY130 kit under PDK_ROOT (default /opt/pdk), Python 3 with pytest, numpy, scipy and PyYAML (`make optimise` and `make curves` also matplotlib), and `signoff`, the sign-off command installed on the machine, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints; it is not a sign-off. A whole `.ci/run` on a fresh clone with an empty HOME took 6 min 13 s of wall time and 35 CPU-minutes on 8 cores on 2026-12-22, installs included, and gave the same figures as the make test run above.
 
 ## Benches
 
