@@ -9,7 +9,8 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: pulse hits model
 
-pulse hits model:
+# every channel bench simulates the drawn core from its layout
+pulse hits model: layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 unit:
