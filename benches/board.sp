@@ -15,6 +15,12 @@ rref src PIN 10k
 cdec PIN 0 100n
 .ends ref10k_dec
 
+* mode pin: a CMOS level behind 50 ohm, as the configuration register's output would drive it
+.subckt logic50 PIN value=0
+vlevel src 0 {value}
+rlevel src PIN 50
+.ends logic50
+
 * hit load: the clock pin of one flop, as the sequencer's capture flop
 .subckt hitload HIT VDD
 xff HIT VDD VDD 0 0 VDD VDD q sky130_fd_sc_hd__dfrtp_1

@@ -12,10 +12,10 @@ hits: threshold at 0.8 fC from a 1 fC calibration, then eight 2 fC and eight 0.4
 .include ../cells/threshold.sp
 .include ../cells/comparator.sp
 
-.param cdet=20p vth=0.1 qcal=1f q2=0 q04=0
+.param cdet=20p vth=0.1 qcal=1f q2=0 q04=0 gain_lo=0
 
 vdd vdd 0 {vdd}
-xdut in hit vthp vthn vinj_hi vinj_lo strobe en vdd 0 channel
+xdut in hit vthp vthn vinj_hi vinj_lo strobe en gain_lo vdd 0 channel
 .nodeset v(xdut.xbias.vbn)=0.67 v(xdut.xbias.vbp)=1.02
 xstrip in det strip
 icalib 0 det pulse(0 {qcal/2n} 1u 0.5n 0.5n 1.5n 10 1)
@@ -29,6 +29,7 @@ vstrobe strobe_src 0 0
 rstrobe strobe_src strobe 50
 ven en_src 0 0
 ren en_src en 50
+xgain gain_lo logic50 value={gain_lo*vdd}
 xload hit vdd hitload
 
 .control

@@ -12,7 +12,7 @@ noise: output noise at 20 pF and the 1 fC peak, for the enc post script
 .include ../cells/threshold.sp
 .include ../cells/comparator.sp
 
-.param cdet=20p
+.param cdet=20p gain_lo=0
 
 vdd vdd 0 {vdd}
 xstrip in det strip
@@ -24,8 +24,9 @@ vstrobe strobe_src 0 0
 rstrobe strobe_src strobe 50
 ven en_src 0 0
 ren en_src en 50
+xgain gain_lo logic50 value={gain_lo*vdd}
 xload hit vdd hitload
-xdut in hit vthp vthn vinj_hi vinj_lo strobe en vdd 0 channel
+xdut in hit vthp vthn vinj_hi vinj_lo strobe en gain_lo vdd 0 channel
 .nodeset v(xdut.xbias.vbn)=0.67 v(xdut.xbias.vbp)=1.02
 iq 0 det dc 0 ac 1 pulse(0 0.5u 1u 0.5n 0.5n 1.5n 10)
 

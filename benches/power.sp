@@ -12,10 +12,10 @@ power: idle supply current averaged from 5 to 6 us
 .include ../cells/threshold.sp
 .include ../cells/comparator.sp
 
-.param cdet=20p
+.param cdet=20p gain_lo=0
 
 vdd vdd 0 {vdd}
-xdut in hit vthp vthn vinj_hi vinj_lo strobe en vdd 0 channel
+xdut in hit vthp vthn vinj_hi vinj_lo strobe en gain_lo vdd 0 channel
 .nodeset v(xdut.xbias.vbn)=0.67 v(xdut.xbias.vbp)=1.02
 xstrip in det strip
 xvthp vthp ref10k value={vdd/4+0.1}
@@ -26,6 +26,7 @@ vstrobe strobe_src 0 0
 rstrobe strobe_src strobe 50
 ven en_src 0 0
 ren en_src en 50
+xgain gain_lo logic50 value={gain_lo*vdd}
 * the flop has its own supply, so vdd carries the channel alone
 vdd_load vdd_load 0 {vdd}
 xload hit vdd_load hitload

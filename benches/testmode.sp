@@ -12,10 +12,10 @@ testmode: eight strobes 1 us apart, 175 ns high, at the top of the level range, 
 .include ../cells/threshold.sp
 .include ../cells/comparator.sp
 
-.param cdet=20p
+.param cdet=20p gain_lo=0
 
 vdd vdd 0 {vdd}
-xdut in hit vthp vthn vinj_hi vinj_lo strobe en vdd 0 channel
+xdut in hit vthp vthn vinj_hi vinj_lo strobe en gain_lo vdd 0 channel
 .nodeset v(xdut.xbias.vbn)=0.67 v(xdut.xbias.vbp)=1.02
 xstrip in det strip
 iq 0 det pulse(0 0.5u 1u 0.5n 0.5n 1.5n 10 1)
@@ -29,6 +29,7 @@ vstrobe strobe_src 0 pulse(0 {vdd} 4u 1n 1n 174n 1u 8)
 rstrobe strobe_src strobe 50
 ven en_src 0 {vdd}
 ren en_src en 50
+xgain gain_lo logic50 value={gain_lo*vdd}
 xload hit vdd hitload
 
 * equal copy of the pulser's injection capacitor, measured by an ac run at the corner

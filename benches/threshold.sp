@@ -12,10 +12,10 @@ threshold: input-referred trip offset of one mismatch sample, from a ramp of vth
 .include ../cells/threshold.sp
 .include ../cells/comparator.sp
 
-.param cdet=20p
+.param cdet=20p gain_lo=0
 
 vdd vdd 0 {vdd}
-xdut in hit vthp vthn vinj_hi vinj_lo strobe en vdd 0 channel
+xdut in hit vthp vthn vinj_hi vinj_lo strobe en gain_lo vdd 0 channel
 .nodeset v(xdut.xbias.vbn)=0.67 v(xdut.xbias.vbp)=1.02
 xstrip in det strip
 iq 0 det pulse(0 0.5u 27u 0.5n 0.5n 1.5n 10 1)
@@ -31,6 +31,7 @@ vstrobe strobe_src 0 0
 rstrobe strobe_src strobe 50
 ven en_src 0 0
 ren en_src en 50
+xgain gain_lo logic50 value={gain_lo*vdd}
 xload hit vdd hitload
 
 .control

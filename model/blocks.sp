@@ -2,10 +2,10 @@ model blocks: the model's parameters at one corner, and the 3 fC peak it is comp
 * runs in the model bench's folder, where run.py writes paths.sp
 .include paths.sp
 
-.param cdet=20p qin=1f vth=0.9 span=0
+.param cdet=20p qin=1f vth=0.9 span=0 gain_lo=0
 
 vdd vdd 0 {vdd}
-xdut in hit vthp vthn vinj_hi vinj_lo strobe en vdd 0 channel
+xdut in hit vthp vthn vinj_hi vinj_lo strobe en gain_lo vdd 0 channel
 .nodeset v(xdut.xbias.vbn)=0.67 v(xdut.xbias.vbp)=1.02
 xstrip in det strip
 * 2 ns of current with 0.5 ns edges; its middle is at 1.00125 us
@@ -22,6 +22,7 @@ vstrobe strobe_src 0 0
 rstrobe strobe_src strobe 50
 ven en_src 0 0
 ren en_src en 50
+xgain gain_lo logic50 value={gain_lo*vdd}
 xload hit vdd hitload
 
 .control
