@@ -12,7 +12,7 @@ loop: preamplifier loop gain, probe between preamp_core's FB (driving) and IN (d
 .include ../cells/threshold.sp
 .include ../cells/comparator.sp
 
-.param cdet=20p
+.param cdet=20p gain_lo=0
 
 vdd vdd 0 {vdd}
 xstrip in det strip
@@ -24,10 +24,11 @@ vstrobe strobe_src 0 0
 rstrobe strobe_src strobe 50
 ven en_src 0 0
 ren en_src en 50
+xgain gain_lo logic50 value={gain_lo*vdd}
 xload hit vdd hitload
 xbias vbl_sh vbl_thr vref_pre ib_pre ib_gf ib_sh1 ib_sh2 ib_thr ib_cmp vdd 0 bias
 xtp in vinj_hi vinj_lo strobe en vdd 0 pulser
-xcore in fb pre pz fold vcasp vcas_in vref_pre ib_gf vdd 0 preamp_core
+xcore in fb pre pz fold vcasp vcas_in vref_pre ib_gf gain_lo vdd 0 preamp_core
 xpload fold pre vcasp vcas_in ib_pre ib_gf vdd 0 preamp_load
 xsh pre pz sho vbl_sh ib_sh1 ib_sh2 vdd 0 shaper
 xthr sho vbl_thr vthp vthn thp thn ib_thr vdd 0 threshold

@@ -1,4 +1,4 @@
-.subckt preamp_core IN FB OUT PZ FOLD VCASP VCAS_IN VREF_PRE IB_GF VDD VSS win=1500 lin=0.4 nfin=75
+.subckt preamp_core IN FB OUT PZ FOLD VCASP VCAS_IN VREF_PRE IB_GF GAIN_LO VDD VSS win=1500 lin=0.4 nfin=75
 
 * junction estimate for nf fingers with shared diffusion:
 * ad = as = 0.29*w*(nf+1)/(2*nf), pd = ps = (nf+1)*(w/nf+0.29)
@@ -33,8 +33,23 @@ xmincas FOLD VCAS_IN input_drain VSS sky130_fd_pr__nfet_01v8 w=400 l=0.25 nf=20
 xmcas OUT VCASP FOLD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4
 + ad=14.5 as=14.5 pd=101.5 ps=101.5
 
-* feedback capacitor, bottom plate on the output
-xcf FB OUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* feedback capacitors, bottom plates on the output
+* cf is two 50 fF units and cf1 a third, so the low gain's 150 fF is exactly 3/2 of cf
+xcfa FB OUT sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfb FB OUT sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcf1 cf1 OUT sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* gain switches
+* in high gain cf1 is shorted onto OUT, so it neither loads OUT nor floats; the open
+* series switch then sits between IN and OUT with 0.45 V of negative vgs
+xswlo cf1 GAIN_LO FB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswhi cf1 gain_hi OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvp gain_hi GAIN_LO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn gain_hi GAIN_LO VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * reset transconductor
 * the 1 uA reference is divided by about 100 so that the pair runs in weak inversion near

@@ -43,7 +43,8 @@ DECK = """* input-device sweep point
 vdd vdd 0 1.8
 xbias vbl_sh vbl_thr vref_pre ib_pre ib_gf ib_sh1 ib_sh2 ib_thr ib_cmp vdd 0 bias
 xtp in vinj_hi vinj_lo strobe en vdd 0 pulser
-xcore in in pre pz fold vcasp vcas_in vref_pre ib_gf vdd 0 preamp_core
+xcore in in pre pz fold vcasp vcas_in vref_pre ib_gf gain_lo vdd 0 preamp_core
+xgain gain_lo logic50 value=0
 xpload fold pre vcasp vcas_in ib_pre ib_gf vdd 0 preamp_load isrc={current}
 xsh pre pz sho vbl_sh ib_sh1 ib_sh2 vdd 0 shaper
 xthr sho vbl_thr vthp vthn thp thn ib_thr vdd 0 threshold
