@@ -29,12 +29,19 @@ xob IB_SH1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=2 ad=1.54 as=1.54 pd=11.1
 xoc IB_SH2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
 xod IB_THR vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
 xoe IB_CMP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=2 ad=1.54 as=1.54 pd=11.18 ps=11.18
-* 1 uA for the reset transconductor: five wide devices in series, so no narrow-width error
-xof1 IB_GF vbn nf1 VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
-xof2 nf1 vbn nf2 VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
-xof3 nf2 vbn nf3 VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
-xof4 nf3 vbn nf4 VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
-xof5 nf4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.2 l=2 ad=1.8 as=1.8 pd=12.98 ps=12.98
+* reset reference, about 1 uA at tt
+* a weak-inversion beta multiplier sets n ut ln 8 across xrg, so the current follows
+* n ut over r. the reset pairs are the same flavour, so their gm follows 1/r and cf/gf
+* follows the rc product
+xg1 gpg gpg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=3 as=3 pd=24 ps=24
+xg2 gmir gpg grs grs sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 m=8 ad=3 as=3 pd=24 ps=24
+xrg VDD grs VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xgn1 gmir gmir VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgn2 gpg gmir VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xof IB_GF gmir VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgsp gx VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xgss gx gmir VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xgst gpg gx VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference ladders, vdd/4 and 5 vdd/12
 * each level is a ratio of one poly string, so it holds over process and temperature

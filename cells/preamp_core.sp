@@ -52,63 +52,118 @@ xinvn gain_hi GAIN_LO VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * reset transconductor
-* the 1 uA reference is divided by about 100 so that the pair runs in weak inversion near
-* 5 nA a side, which gives cf/gf of 0.96 us at tt (0.53 at ff_hot, 1.6 at ss_cold) with
-* shot noise only. the tail is a stack of five unit devices against 18 in parallel in the
-* diode, which holds the ratio within 3% over process and temperature where a single long
-* device moves 2x. the longer the reset, the less of the offset below reaches the baseline
+* the 1 uA diode that preamp_load mirrors for the input cascode
 xmgfref IB_GF IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=18
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgftail1 gf_stack1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgftail2 gf_stack2 IB_GF gf_stack1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgftail3 gf_stack3 IB_GF gf_stack2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgftail4 gf_stack4 IB_GF gf_stack3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgftail5 tail IB_GF gf_stack4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the offset between this pair and the replica's reaches the baseline through stage 1's
-* r2 and both stages' gain, so the pair is 144 um2 (2/8 gave 4.5 mV rms at OUT, 12/12 with
-* a 2/8 mirror gives 2.1 mV). the mirror stays small because its pole sits in the reset
-* loop, a few times above the reset's own corner. each is drawn as four fingers, aabbbbaa
-* between dummies on tail. the layout joins gf_mirror and tail with short local wiring
-* (about 23 fF on gf_mirror, and the pair's n-well of about 80 fF on tail), because both
-* detune the replica, whose own nodes scale with its current
-xmgfa gf_mirror OUT tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=12 nf=4
-+ ad=2.175 as=2.175 pd=16.45 ps=16.45
-xmgfb FB VREF_PRE tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=12 nf=4
-+ ad=2.175 as=2.175 pd=16.45 ps=16.45
-xmgfm gf_mirror gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgfo FB gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pole-zero replica of the reset transconductor
-* the same circuit from the same diode at ten times the current, so that its gm over c1
-* in the shaper, taken through the input follower's gain of 0.95, equals gf over cf and the
-* reset's tail is cancelled in stage 1. it compares OUT with the same VREF_PRE, so at rest
-* it carries only its offset. the pair has ten times the reset pair's w/l, which keeps both
-* at one inversion level so the gm ratio holds at every corner, but only 160 um2: its gate
-* is most of OUT's load, and 360 um2 stretched the rise at 30 pF from 20 to 26 ns
-xmpztail1 pz_stack1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpztail2 pz_stack2 IB_GF pz_stack1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpztail3 pz_stack3 IB_GF pz_stack2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpztail4 pz_stack4 IB_GF pz_stack3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpztail5 pz_tail IB_GF pz_stack4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpza pz_mirror OUT pz_tail pz_tail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=10
-+ ad=6.38 as=6.38 pd=47.19 ps=47.19
-xmpzb PZ VREF_PRE pz_tail pz_tail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=10
-+ ad=6.38 as=6.38 pd=47.19 ps=47.19
-xmpzm pz_mirror pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10
-+ ad=3.19 as=3.19 pd=25.19 ps=25.19
-xmpzo PZ pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10
-+ ad=3.19 as=3.19 pd=25.19 ps=25.19
+* reset units
+* gate resistors for the units and the replica, scaled so that both see OUT through the same delay
+
+xmu1t1 u1s1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1t2 u1s2 IB_GF u1s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1t3 u1s3 IB_GF u1s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1t4 u1s4 IB_GF u1s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1t5 u1s5 IB_GF u1s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1sw unit1 VSS u1s5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1a umir1 OUT unit1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu1b FB VREF_PRE unit1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu1m umir1 umir1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmu1o FB umir1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+xmu2t1 u2s1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2t2 u2s2 IB_GF u2s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2t3 u2s3 IB_GF u2s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2t4 u2s4 IB_GF u2s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2t5 u2s5 IB_GF u2s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2sw unit2 VSS u2s5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2a umir2 OUT unit2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu2b FB VREF_PRE unit2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu2m umir2 umir2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmu2o FB umir2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+xmu3t1 u3s1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3t2 u3s2 IB_GF u3s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3t3 u3s3 IB_GF u3s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3t4 u3s4 IB_GF u3s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3t5 u3s5 IB_GF u3s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3sw unit3 gain_hi u3s5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3a umir3 OUT unit3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu3b FB VREF_PRE unit3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu3m umir3 umir3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmu3o FB umir3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* leakage sink and its source
+xmsink1 FB hold sk1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsink2 sk1 hold sk2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsink3 sk2 hold sk3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsink4 sk3 hold sk4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsink5 sk4 hold sk5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsink6 sk5 hold sk6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsink7 sk6 hold sk7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsink8 sk7 hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmcs1 cs1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcs2 cs2 IB_GF cs1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcs3 cs3 IB_GF cs2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcs4 cs4 IB_GF cs3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcs5 FB IB_GF cs4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* slow integrator
+xmif1 outf VDD if1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmif2 if1 VDD if2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmif3 if2 VDD if3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmif4 if3 VDD if4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmif5 if4 VDD if5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmif6 if5 VDD if6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmif7 if6 VDD if7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmif8 if7 VDD OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcoutf outf VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmia hold outf itail VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmib imir VREF_PRE itail VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmim imir imir VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmio hold imir VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xchold hold VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xmnr1 nr1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnr2 nr2 IB_GF nr1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnr3 nref IB_GF nr2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmit itail nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmib1 itail boost ib1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmib2 ib1 nref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up assist
+xmdet sense OUT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdpd sense nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlift IN sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsip start sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsin start sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpre hold start href VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmhr1 hr1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhr2 hr2 IB_GF hr1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhr3 hr3 IB_GF hr2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhr4 hr4 IB_GF hr3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhr5 href IB_GF hr4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhref1 href href hk1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmhref2 hk1 href hk2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmhref3 hk2 href hk3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmhref4 hk3 href hk4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmhref5 hk4 href hk5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmhref6 hk5 href hk6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmhref7 hk6 href hk7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmhref8 hk7 href VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmbup boost sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbdn boost nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcboost boost VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pole-zero replica
+xmpt1 ps1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpt2 ps2 IB_GF ps1 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpt3 ps3 IB_GF ps2 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpt4 ps4 IB_GF ps3 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpt5 ps5 IB_GF ps4 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpsw pz_tail VSS ps5 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpza pz_mirror OUT pz_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
+xmpzb PZ VREF_PRE pz_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
+xmpzm pz_mirror pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=20 ad=3 as=3 pd=31.6 ps=31.6
+xmpzo PZ pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=20 ad=3 as=3 pd=31.6 ps=31.6
 
 .ends preamp_core
