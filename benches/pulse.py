@@ -143,9 +143,9 @@ def kick_percent(quiet_time, quiet, firing_time, firing, height):
     return abs(largest) / height * 100, largest
 
 
-def large_figures(time, vectors):
+def large_figures(time, vectors, charge_fc=LARGE_CHARGE_FC):
     shaper = vectors[SHAPER]
-    base, t_peak, height = shaped_pulse(time, shaper, "4 fC run")
+    base, t_peak, height = shaped_pulse(time, shaper, f"{charge_fc:g} fC run")
     after = [value for t, value in zip(time, shaper) if t > t_peak]
     if len(after) < 3:
         raise DataError("the 4 fC run ends at its peak")
@@ -153,7 +153,7 @@ def large_figures(time, vectors):
     return {
         "undershoot_pct": max(below, 0.0) / height * 100,
         "undershoot_mv": below * 1e3,
-        "gain_4fc_mv_fc": height * 1e3 / LARGE_CHARGE_FC,
+        "gain_4fc_mv_fc": height * 1e3 / charge_fc,
         "tail_1us_pct": (interpolate(time, shaper, t_peak + 1e-6) - base) / height * 100,
     }
 

@@ -51,6 +51,16 @@ xinvp gain_hi GAIN_LO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 xinvn gain_hi GAIN_LO VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 + ad=0.15 as=0.15 pd=1.58 ps=1.58
 
+* low-gain compensation
+* cf1 raises the feedback factor by half, and with the strip's backplane share alone on IN
+* (2 pF) the loop crossed over near 110 MHz with 50 degrees. 0.4 pF on OUT in low gain
+* brings the crossover back to that of high gain. in high gain it is shorted onto OUT
+xccomp OUT ccomp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcclo ccomp GAIN_LO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcchi ccomp gain_hi OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * reset transconductor
 * the 1 uA reference is divided by about 100 so that the pair runs in weak inversion near
 * 5 nA a side, which gives cf/gf of 0.96 us at tt (0.53 at ff_hot, 1.6 at ss_cold) with
