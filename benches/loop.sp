@@ -28,7 +28,9 @@ xgain gain_lo logic50 value={gain_lo*vdd}
 xload hit vdd hitload
 xbias vbl_sh vbl_thr vref_pre ib_pre ib_gf ib_sh1 ib_sh2 ib_thr ib_cmp vdd 0 bias
 xtp in vinj_hi vinj_lo strobe en vdd 0 pulser
-xcore in fb pre pz fold vcasp vcas_in vref_pre ib_gf gain_lo vdd 0 preamp_core
+xcore gate fb pre pz fold vcasp vcas_in vref_pre ib_gf gain_lo src vdd 0 preamp_core
+rgate in gate {r_gate}
+rsource src 0 {r_source}
 xpload fold pre vcasp vcas_in ib_pre ib_gf vdd 0 preamp_load
 xsh pre pz sho vbl_sh ib_sh1 ib_sh2 vdd 0 shaper
 xthr sho vbl_thr vthp vthn thp thn ib_thr vdd 0 threshold

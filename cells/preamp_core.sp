@@ -1,4 +1,4 @@
-.subckt preamp_core IN FB OUT PZ FOLD VCASP VCAS_IN VREF_PRE IB_GF GAIN_LO VDD VSS win=1500 lin=0.4 nfin=75
+.subckt preamp_core IN FB OUT PZ FOLD VCASP VCAS_IN VREF_PRE IB_GF GAIN_LO SRC VDD VSS win=1500 lin=0.4 nfin=300
 
 * junction estimate for nf fingers with shared diffusion:
 * ad = as = 0.29*w*(nf+1)/(2*nf), pd = ps = (nf+1)*(w/nf+0.29)
@@ -12,12 +12,25 @@
 * 2% at 20 pF, 1500 is within 2% of the best at 10 and 30 pF too. l=0.4 is the shortest above
 * the lvt minimum of 0.35 (0.35 gives 2% less). 0.9 mA would give 3% less noise for 0.18 mW
 * above the plan's budget. the ENC margin rests on the lvt card's flicker fit
-* gate resistance of the drawn device: 50 squares of poly a finger at 48.2 ohm (kit typical,
-* 55.8 at res high) give 2.4 kohm, R/12 = 200 ohm with contacts at both ends, 2.7 ohm for 75
-* fingers; the two licon a finger (145 ohm each) add 1.0 ohm, so about 3.8 ohm in all. capacitance
-* extraction leaves it out. against the strip's 10 ohm (about 4% of the output noise power in
-* the noise bench) it is about 1.5% of the noise power, 0.8% of the ENC (6 e at tt, 20 pF)
-xmin input_drain IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} nf={nfin}
+* drawn as 300 fingers of 5 um (two halves of five rows on a shared middle ring), each gate
+* contacted at both ends, in its own substrate region whose guard ring is SRC, so the body
+* is on SRC too. the source and gate paths are wires that a capacitance-only extraction
+* cannot see, so preamp.sp adds them (r_source from SRC to VSS, r_gate from the channel's
+* IN to this IN). worked from the drawn geometry with the kit's typical values (sky130A ngspice
+* r+c, res_typical: poly 48.2 ohm/sq, licon 145.28 on poly and 182 on n-diff, mcon 9.3,
+* via 4.5, via2 and via3 3.41, m1 and m2 0.125 ohm/sq, m3 and m4 0.047), each branch
+* weighted by the square of its share of the current:
+* gate, from the IN label at the middle of the 4 um m3 spine: a finger is 602 ohm of poly,
+* 50.2 ohm seen from both ends (r/12); each end adds licon, mcon, via1 and 0.19 um of poly
+* (22.9 ohm), 182 ohm, so 141 ohm a finger and 0.47 ohm for 300. the m1+m2 straps, fed
+* from the middle (r/12), add 0.055, their via2 onto the spine (20 cuts, 10 at the ends)
+* 0.034 and the spine 0.032: 0.59 ohm
+* source, from the SRC label at the middle of the m3+m4 bar under the device: a source
+* strip has 14 licon (13.0 ohm), 14 mcon (0.66), its m1 (0.16) and 6 via1 cuts (0.75),
+* 14.6 ohm, so 0.094 ohm for 160 strips. the m2 tracks, their via2 (30 cuts a stripe and
+* row), eight m3 stripes of 2.4 um and the m3+m4 bar add about 0.06: 0.15 ohm.
+* the high-resistance corner gives 0.81 and 0.22 ohm
+xmin input_drain IN SRC SRC sky130_fd_pr__nfet_01v8_lvt w={win} l={lin} nf={nfin}
 + ad={0.29*win*(nfin+1)/(2*nfin)} as={0.29*win*(nfin+1)/(2*nfin)}
 + pd={(nfin+1)*(win/nfin+0.29)} ps={(nfin+1)*(win/nfin+0.29)}
 

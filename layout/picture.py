@@ -36,4 +36,9 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1000, 820)
+
+# height fixed, width from the cell's aspect ratio
+box = view.active_cellview().cell.dbbox()
+height = 1000
+width = max(200, round(height * box.width() / box.height()) + 40)
+view.save_image(png, width, height)

@@ -18,7 +18,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 from enc import ELECTRONS_PER_FC, integrate, read_peak  # noqa: E402
 from wrdata import DataError, read  # noqa: E402
 
@@ -26,7 +26,7 @@ WIDTHS = [1000, 1500, 2000, 2500, 3000]
 # the lvt device's shortest drawn length is 0.35 um, so its lengths start there; 0.4 is the
 # shortest above that minimum
 LENGTHS = {"nfet_01v8": [0.3, 0.5, 0.7, 1.0], "nfet_01v8_lvt": [0.35, 0.4, 0.5, 0.7, 1.0]}
-INPUT_DEVICE = re.compile(r"^xmin input_drain IN VSS VSS sky130_fd_pr__nfet_01v8(_lvt)? ", re.M)
+INPUT_DEVICE = re.compile(r"^xmin input_drain IN SRC SRC sky130_fd_pr__nfet_01v8(_lvt)? ", re.M)
 INPUT_SIZE = re.compile(r"^(\.subckt preamp_core .*) win=\S+ lin=\S+ nfin=\S+$", re.M)
 CURRENTS = [0.4e-3, 0.6e-3, 0.8e-3, 0.9e-3]
 STRIPS = ["10p", "20p", "30p"]
@@ -43,7 +43,9 @@ DECK = """* input-device sweep point
 vdd vdd 0 1.8
 xbias vbl_sh vbl_thr vref_pre ib_pre ib_gf ib_sh1 ib_sh2 ib_thr ib_cmp vdd 0 bias
 xtp in vinj_hi vinj_lo strobe en vdd 0 pulser
-xcore in in pre pz fold vcasp vcas_in vref_pre ib_gf gain_lo vdd 0 preamp_core
+xcore gate in pre pz fold vcasp vcas_in vref_pre ib_gf gain_lo src vdd 0 preamp_core
+rgate in gate {{r_gate}}
+rsource src 0 {{r_source}}
 xgain gain_lo logic50 value=0
 xpload fold pre vcasp vcas_in ib_pre ib_gf vdd 0 preamp_load isrc={current}
 xsh pre pz sho vbl_sh ib_sh1 ib_sh2 vdd 0 shaper
@@ -95,7 +97,7 @@ def core_copy(device, width, length, folder):
     """cells/preamp_core.sp with the input device's flavour and size set to one point."""
     with open(os.path.join(ROOT, "cells", "preamp_core.sp")) as handle:
         text = handle.read()
-    text, count = INPUT_DEVICE.subn(f"xmin input_drain IN VSS VSS sky130_fd_pr__{device} ", text)
+    text, count = INPUT_DEVICE.subn(f"xmin input_drain IN SRC SRC sky130_fd_pr__{device} ", text)
     if count != 1:
         raise SystemExit("cells/preamp_core.sp: the input device xmin is not found once")
     fingers = max(1, round(width / 20))
