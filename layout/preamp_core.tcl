@@ -290,13 +290,14 @@ via1 $x [pad_top $switch 0]
 rect m2 [expr {$x - 0.13}] [pad_top $switch 0] [expr {$x + 0.13}] $gain_hi_y
 rect m2 [expr {[strip_x $invp 0] - 0.13}] [expr {$gain_hi_y - 0.18}] [expr {$x + 0.13}] [expr {$gain_hi_y + 0.18}]
 
-# switch: FB strip over to the riser, cf1 strip down to the top plate of cf1, OUT strip
-# down to the bottom plates
-set y [expr {$switch_y + 0.27}]
-via1 [strip_x $switch 0] $y
-rect m2 [strip_x $switch 0] [expr {$y - 0.18}] $fb_x [expr {$y + 0.18}]
-via2 $fb_x $y
-rect m3 [expr {$fb_x - 0.3}] [expr {$y - 0.3}] [expr {$fb_x + 0.3}] [expr {$y + 0.3}]
+# switch: FB strip up and over to the riser on m3, clear of the cf1 strip, which goes down
+# to the top plate of cf1; OUT strip down to the bottom plates
+set x [strip_x $switch 0]
+set y [expr {$switch_y + 1.1}]
+rect m1 [expr {$x - 0.115}] [strip_top $switch 0] [expr {$x + 0.115}] [expr {$y + 0.13}]
+via1 $x $y
+via2 $x $y
+rect m3 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$fb_x + 0.3}] [expr {$y + 0.15}]
 via3 $fb_x $y
 set fb_high $y
 set x [strip_x $switch 1]

@@ -76,6 +76,18 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **Metal2 spacing after the reset pair was widened.** The four-finger pair moved the reference diode's IB_GF strap 0.08 um from a tail gate strap of the replica on the same net. Fix: a metal2 spine joins the diode strap to the tail straps.
 
+**Diffusion too far from a tap in the 50 um column.** The input device was first redrawn as five rows of 60 fingers inside one guard ring, which left its middle strips 21 um from the ring. Magic's latch-up rule asks for a p-tap within 15 um of every n-diffusion (the KLayout deck has no such rule). Fix: two halves of 30 fingers a row on a shared middle ring, whose tap column lies under the gate spine.
+
+**Guard-ring metal on adjacent sides.** The generator's via options on two adjacent sides of a ring (left with bottom on a pfet, all four on an nfet) put mcon cuts 0.19 um apart and a sliver of m1 at the corner. Fix: ring metal on opposite sides only, and single mcon cuts where a strip or a dummy gate meets another side.
+
+**Feedback capacitors too close to the drain bar.** With Cf in the row above the input device, the bottom plates and capm came 0.6 um from the input device's drain bar on m3, where the kit asks 1.2 um (KLayout) and 1.34 um (Magic) from unrelated m3. Fix: the drain bar is 1 um tall instead of 2, and the capacitor column starts 1.4 um above it.
+
+**GAIN_LO shorted to both supplies.** The gate pads of the 0.15 um switch and inverter devices overhang the neighbouring strips, so the first routing, which ran the inverter's source strips past the pads on m1, tied GAIN_LO to VDD and VSS. Fix: those strips leave through via1 on the diffusion or sideways onto their ring.
+
+**gf_mirror joined to FB at the reset mirror.** The m2 jog from the turned reset mirror's diode to its m3 column crossed the reset pair's FB track. Fix: the jog runs at the diode strip's height, above every track of the pair.
+
+**Source bar resistance.** The first source bar under the input device, 2.3 um of m3, put 0.09 ohm between the outer source stripes and the SRC label, as much as all the source contacts together. Fix: a bar of 3.3 um on m3 and m4 joined by a via3 array, 0.03 ohm, so the whole source path is 0.15 ohm.
+
 
 ## Test-mode sequencer
 
