@@ -5,7 +5,7 @@ CONFIG := signoff/channel.toml
 CORE := signoff/preamp_core.toml
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all pulse hits model unit signoff layout picture core pending test optimise crossings flow curves clean
+.PHONY: all pulse hits model unit signoff layout picture core pending test optimise crossings fringe flow curves clean
 
 all: pulse hits model
 
@@ -70,6 +70,10 @@ curves: layout flow
 # each block's shortest bench at the crossings of the ranges (not in CI): doc/crossings.csv
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# the pulse bench with and without the extracted MIM fringe (not in CI): doc/fringe.csv
+fringe: layout
+	$(PYTHON) layout/fringe.py
 
 clean:
 	rm -rf build
