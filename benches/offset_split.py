@@ -23,11 +23,9 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 # terms at the shaper output in mV; their sum is base_mv, and trip_mv adds the last two
 TERMS = [
-    ("stage1_mv", "shaper_cr pair and mirror, times stage 2's gain of 2"),
-    ("reset_mv", "reset and pole-zero replica current through R2, times 2"),
-    ("stage2_mv", "shaper_lp pair and mirror, times 2"),
-    ("reference_mv", "shaper_lp reference follower, times -1"),
-    ("divider_mv", "shaper_lp gain divider, the remainder"),
+    ("stage1_mv", "shaper_cr pair and mirror"),
+    ("reset_mv", "reset and pole-zero replica current through R2"),
+    ("stage2_mv", "shaper_lp pair and mirror"),
     ("lines_mv", "VBL_SH against VBL_THR"),
     ("base_mv", "baseline at the shaper output against VBL_THR"),
     ("threshold_mv", "threshold circuit, referred to its input"),

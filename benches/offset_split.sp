@@ -38,16 +38,13 @@ xload hit vdd hitload
 * baseline terms at the shaper output, from the operating point
 op
 let vbl = v(xdut.vbl_sh)
-let stage1_mv = 2 * (v(xdut.pz) - vbl) * 1e3
-let reset_mv = 2 * (v(xdut.xsh.stage1) - v(xdut.pz)) * 1e3
-let stage2_mv = 2 * (v(xdut.xsh.feedback) - v(xdut.xsh.xlp.pos)) * 1e3
-let reference_mv = -(v(xdut.xsh.xlp.ref) - vbl) * 1e3
-let base_sh_mv = (v(xdut.sho) - vbl) * 1e3
-let divider_mv = base_sh_mv - stage1_mv - reset_mv - stage2_mv - reference_mv
+let stage1_mv = (v(xdut.pz) - vbl) * 1e3
+let reset_mv = (v(xdut.xsh.stage1) - v(xdut.pz)) * 1e3
+let stage2_mv = (v(xdut.sho) - v(xdut.xsh.xlp.pos)) * 1e3
 let lines_mv = (vbl - v(xdut.vbl_thr)) * 1e3
 let base_mv = (v(xdut.sho) - v(xdut.vbl_thr)) * 1e3
 let preamp_mv = (v(xdut.pre) - v(xdut.vref_pre)) * 1e3
-print stage1_mv reset_mv stage2_mv reference_mv divider_mv lines_mv base_mv preamp_mv
+print stage1_mv reset_mv stage2_mv lines_mv base_mv preamp_mv
 
 * trip points as in the threshold bench, with the comparator's input at each edge
 save v(hit) v(vthp_s) v(vthn_s) v(xdut.thp) v(xdut.thn)

@@ -35,7 +35,7 @@ xload hit vdd hitload
 set wr_singlescale
 set wr_vecnames
 save v(xdut.sho) v(xdut.pre) v(xdut.vbl_thr) v(hit) v(vdd)
-+ v(xdut.xsh.xcr.tail) v(xdut.xsh.xlp.tail) v(xdut.xsh.xlp.tail_ref)
++ v(xdut.xsh.xcr.tail) v(xdut.xsh.xlp.tail)
 + v(xdut.xthr.tail_sig) v(xdut.xthr.tail_thr) v(xdut.xcmp.tail)
 
 * 1 fC, threshold 0.9 V above the baseline, so the comparator stays quiet
@@ -44,11 +44,10 @@ wrdata pulse_quiet.txt v(xdut.sho) v(xdut.pre) v(xdut.vbl_thr) v(hit) v(vdd)
 let vdd_v = v(vdd)[0]
 let tail_vds_shaper_cr_mv = (vdd_v - v(xdut.xsh.xcr.tail)[0]) * 1e3
 let tail_vds_shaper_lp_mv = (vdd_v - v(xdut.xsh.xlp.tail)[0]) * 1e3
-let tail_vds_shaper_lp_ref_mv = (vdd_v - v(xdut.xsh.xlp.tail_ref)[0]) * 1e3
 let tail_vds_threshold_sig_mv = (vdd_v - v(xdut.xthr.tail_sig)[0]) * 1e3
 let tail_vds_threshold_thr_mv = (vdd_v - v(xdut.xthr.tail_thr)[0]) * 1e3
 let tail_vds_comparator_mv = (vdd_v - v(xdut.xcmp.tail)[0]) * 1e3
-print tail_vds_shaper_cr_mv tail_vds_shaper_lp_mv tail_vds_shaper_lp_ref_mv
+print tail_vds_shaper_cr_mv tail_vds_shaper_lp_mv
 print tail_vds_threshold_sig_mv tail_vds_threshold_thr_mv tail_vds_comparator_mv
 
 * the same pulse with the threshold at half its peak, so the comparator fires
