@@ -15,8 +15,10 @@ xsig_in sum_n SIN tail_sig VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=3 nf=4 ad=5.8 
 xsig_ref sum_p VBL tail_sig VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=3 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
 
 * threshold pair
-xthr_p sum_p VTHP tail_thr VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=3 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
-xthr_n sum_n VTHN tail_thr VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=3 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+* the signal pair's W/L, so the threshold scale stays 1, at four times its area for offset.
+* its gates see only VTHP and VTHN, while the signal pair's gate loads the shaper output
+xthr_p sum_p VTHP tail_thr VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=6 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
+xthr_n sum_n VTHN tail_thr VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=6 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
 
 * cascodes
 * the outputs swing by 200 mV when the comparator fires and sit 0.5 V apart with the
