@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R1
      - NMOS pairs with their gates at a 0.5 V baseline pass about 0.1 uA at ss_cold (Vth 0.61 V), so the threshold subtraction stops.
      - high
-     - VBL is VDD/4 (0.45 V at 1.8 V) from a res_high_po ladder. Every pair at VBL is pfet_01v8_lvt with its tail to VDD: both shaper amplifiers, the second stage's reference follower, both threshold pairs and the comparator.
+     - VBL is VDD/4 (0.45 V at 1.8 V) from a res_high_po ladder. Every pair at VBL is a PMOS pair with its tail to VDD: both shaper amplifiers, both threshold pairs and the comparator. All are pfet_01v8_lvt except stage 1's pair, pfet_01v8 for its lower mismatch, whose gates stay at VBL and whose tail keeps 0.19 V at ss_cold.
      - pulse bench prints the tail Vds of each such pair at every corner (signoff run): the least in the current run is 344 mV, the threshold pair at ss_cold, whose body is on VDD since the threshold circuit was cascoded (a check deck put the signal tail 0.17 V above its saturation voltage there). hits at ss_cold in signoff run (8 of 8 and 0 of 8). The threshold bench runs its mismatch samples at tt only.
    * - R2
      - The ENC budget used textbook noise; SKY130's cards give about 1000 e at 1500/0.45 and 500 uA, which fails the row.
@@ -30,7 +30,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R4
      - The planned shaper was CR-RC, with peaking moving from 61 to 80 ns with the strip and 57 ns at ff_hot.
      - high
-     - Stage 1 is one zero and one pole (C1 into R2 parallel C2); stage 2 is a Sallen-Key two-pole low-pass of gain 2. The preamplifier's rise is counted in the tuning.
+     - Stage 1 is one zero and one pole (C1 into R2 parallel C2) and carries the mid-band gain; stage 2 is a unity-gain Sallen-Key two-pole low-pass. The preamplifier's rise is counted in the tuning.
      - pulse bench at every corner in signoff run; peaking at 10 and 30 pF is the project's row peaking_strip (current run: 68.6 to 117.4 ns).
    * - R5
      - A mirror of ratio N puts the bias diode's noise on the input-branch source, about 830 e at N = 10.
@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R15
      - A pole-zero resistor across C1 would carry the 0.3 V between VREF_PRE and VBL into the shaper's baseline, pulling it about 0.4 V down and stopping every hit.
      - high
-     - No resistor crosses C1; the cancellation is the replica of R12, which carries only its offset at rest. The reset pair (12/12) and the replica (40/4, ten times its W/L) are sized for the offset between them, with larger mirrors in stage 1 and stage 2's reference follower.
+     - No resistor crosses C1; the cancellation is the replica of R12, which carries only its offset at rest. The reset pair (12/12) and the replica (40/4, ten times its W/L) are sized for the offset between them, with a larger mirror in stage 1. Stage 2 follows with unity gain, so its offset and stage 1's reach the baseline once.
      - pulse bench's baseline_offset_mv (current run: -0.08 mV at tt, -2.07 at ss_cold, +2.29 at ff_hot), hits rows at every corner, and the dispersion row with the replica in place: 437 e over 30 samples at tt (current run).
    * - R16
      - Gain and peaking bind at ff_hot with 10 pF and at ss_cold with 30 pF; the first schematic's gain ratio between them was 1.81, where the rows allow 1.67.

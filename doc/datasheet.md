@@ -39,7 +39,7 @@ VTHP and VTHN set the threshold above the shaper baseline in the shaper's own vo
 
 ## Operation
 
-A charge Q on IN gives a step of Q/Cf at the preamplifier output, which the reset transconductor returns to VREF_PRE with a time constant near 1 us. The shaper's first stage differentiates the step through C1 and integrates it, and a replica of the reset transconductor, ten times its size and fed from the same bias, cancels the reset's decay at the first stage's summing node, so the shaped pulse is unipolar. The second stage is a Sallen-Key low-pass with a gain of two. The shaper output rests at VBL (about VDD/4) and peaks about 90 ns after the charge at tt.
+A charge Q on IN gives a step of Q/Cf at the preamplifier output, which the reset transconductor returns to VREF_PRE with a time constant near 1 us. The shaper's first stage differentiates the step through C1 and integrates it, and a replica of the reset transconductor, ten times its size and fed from the same bias, cancels the reset's decay at the first stage's summing node, so the shaped pulse is unipolar. The first stage carries the mid-band gain, and the second stage is a unity-gain Sallen-Key low-pass. The shaper output rests at VBL (about VDD/4) and peaks about 90 ns after the charge at tt.
 
 The threshold circuit compares the shaper output with VBL and the threshold pair with each other. Its differential output drives a continuous-time comparator with about 2.6 mV of hysteresis (model bench, difference of the two trip points), so HIT is clean for slow pulses near threshold. HIT can be shorter than 25 ns near threshold, which the sequencer allows for.
 
