@@ -34,19 +34,21 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **Threshold dispersion of 562 e with the replica.** The offset between the reset pair and its replica reaches the baseline through R2 and both stages' gain; an operating-point split of the 30 samples put the reset pair at 4.5 mV rms at OUT. Fix: the reset pair 12/12 (from 2/8) and its mirror 2/8, a reset of 0.96 us at tt, and larger mirrors in stage 1 (20/2) and in stage 2's reference follower; 418 e (30 samples, tt, schematic).
 
-**Second-stage mirror that could not grow.** Enlarging shaper_lp's mirror from 8/1 to 16/2 for its offset took the stage's phase margin from 61.7 to 47.8 degrees at tt, and 12/1.5 gave 54.3; a larger compensation capacitor did not help. The mirror stayed 8/1 until the unity-gain stage below, whose zero resistor pays for 16/2.
+**Second-stage mirror that could not grow.** Enlarging shaper_lp's mirror from 8/1 to 16/2 for its offset took the stage's phase margin from 61.7 to 47.8 degrees at tt, and 12/1.5 gave 54.3; a larger compensation capacitor did not help. The mirror stayed 8/1 until the unity-gain stage below, whose zero resistor pays for 12/1.5.
 
 **Linearity of 3.99% (first schematic).** The gain compressed from 119.7 mV/fC at 1 fC to 114.9 at 4 fC. The cause was VBL, shared by the shaper and the threshold circuit: the threshold's signal pair moved VBL by 2.95 mV at 1 fC but only 6.3 mV at 4 fC, because it steers fully at large pulses, and stage 1 carries VBL with its noise gain of about 18. With an ideal source on the shaper's VBL the same deck gave 102.6 and 102.9 mV/fC at 1 and 4 fC. The shared line had also raised the 1 fC gain by about 17%. Fix: the separate reference lines of the threshold circuit below; the linearity is 0.05% at tt.
 
 **Gain 10% high after C2 was split.** To double stage 1's gain, C2 and R2 were split into two equal sections in series. With the first cut of the unity-gain second stage the gain came out 9.7% high at tt and 11.6% at ss_cold (pulse bench, schematic), mostly because the node between the sections carries about 25 fF of the two resistors' poly-to-substrate capacitance, which turns the sections into a lead-lag with 20% more gain above the R2 C2 corner. Fix: the summing-node section's capacitor is larger by that capacitance (6.29 against 5.26 um square), which keeps one pole and one zero at R2 C2.
 
-**Unity-gain second stage at 46 degrees.** With the divider removed and the Miller capacitor doubled for the same loop gain, the second stage's margin fell to 45.9 degrees at tt and 44.9 at ff_hot (shaper_loop bench, schematic). The doubled capacitor had brought its right-half-plane zero down to about 190 MHz, within a decade of the 55 MHz crossover, and a larger capacitor only moved the crossover towards the Sallen-Key phase peak (57 degrees at 19 um square). Fix: 3.6 kOhm of res_high_po in series with the capacitor, which takes the stage to 70.6 degrees at tt and leaves room for the 16/2 mirror (62.1 degrees at ff_hot).
+**Unity-gain second stage at 46 degrees.** With the divider removed and the Miller capacitor doubled for the same loop gain, the second stage's margin fell to 45.9 degrees at tt and 44.9 at ff_hot (shaper_loop bench, schematic). The doubled capacitor had brought its right-half-plane zero down to about 190 MHz, within a decade of the 55 MHz crossover, and a larger capacitor only moved the crossover towards the Sallen-Key phase peak (57 degrees at 19 um square). Fix: 3.6 kOhm of res_high_po in series with the capacitor, which takes the stage to 70.6 degrees at tt and leaves room for a larger mirror (65.3 degrees at ff_hot with 12/1.5).
 
-**Linearity of 3.4% at ff_hot with the unity-gain stage.** The second stage's pair now follows the full output, and at 240/0.5 its drains kept only 0.19 V at ff_hot, so its Cgd to the high-impedance node changed along a 4 fC pulse and the gain expanded from 147.6 mV/fC at 0.5 fC to 155.4 at 4 fC. Fix: the pair at 120/1, the same area with a higher Vsg, which keeps 0.30 V; 0.33% at ff_hot. Longer pairs (120/1.5, 120/2) were worse again, 0.50 and 1.10%.
+**Linearity of 3.4% at ff_hot with the unity-gain stage.** The second stage's pair now follows the full output, and at 240/0.5 its drains kept only 0.19 V at ff_hot, so its Cgd to the high-impedance node changed along a 4 fC pulse and the gain expanded from 147.6 mV/fC at 0.5 fC to 155.4 at 4 fC (schematic). A 120/1 pair kept 0.30 V and read 0.33% there. Longer pairs (120/1.5, 120/2) were worse again, 0.50 and 1.10%.
 
-**Linearity of 1.8% at ss_cold with the unity-gain stage.** At ss_cold a 4 fC peak left the second stage's tail 0.15 V, and the gain compressed by 1.8% at 4 fC. Fix: the stage's bias diode, tail and output source four times wider at the same ratios, for a lower Vdsat; 0.58% at ss_cold (stretch row, at most 3%; 0.27% before the change).
+**Linearity of 1.8% at ss_cold with the unity-gain stage.** At ss_cold a 4 fC peak left the second stage's tail 0.15 V, and the gain compressed by 1.8% at 4 fC. Fix: the stage's bias diode, tail and output source four times wider at the same ratios, for a lower Vdsat; 0.92% at ss_cold with the 120/1 pair.
 
-**Second-stage systematic offset of 2 mV.** The 16/2 mirror against the old 16/1 sink left the sink's gate 25 mV above the mirror's and the stage 2.0 to 2.6 mV off at rest. Fix: the sink at 21/1; within 1 mV at the three corners.
+**Linearity of 6.2% at ss, 1.62 V, -20 C with low passives.** The crossings gave 6.2% there with the 120/1 pair, where the gain is highest at the lowest supply: a 4 fC peak takes the follower's input to about 1.0 V, and the pair's Vsg then leaves its tail 56 mV. A pair with a lower Vsg loses its drain room at ff, 1.62 V, 70 C with low passives instead (240/0.5: 1.3 and 12.0%). Fix: 160/0.75 with a 12/1.5 mirror, which reads 3.3 and 2.8% at those two crossings and 0.32, 0.23 and 0.75% at tt, ss_cold and ff_hot (linearity bench, schematic). Before the change the same crossings read 0.48 and 4.3%. A stage-2 gain of about 1.3, with a reference follower, would keep the input inside its range with margin, at about 0.2 mV rms more offset.
+
+**Second-stage systematic offset of 2 mV.** A 16/2 mirror against the old 16/1 sink left the sink's gate 25 mV above the mirror's and the stage 2.0 to 2.6 mV off at rest. Fix: the sink at 21/1; within 1 mV at the three corners with the 12/1.5 mirror.
 
 ## Benches
 
@@ -80,14 +82,14 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 |---|---|---|---|---|---|---|
 | shaper_cr pair and mirror | 2.75 | 2.86 | 2.71 | 1.00 | 1.05 | 0.96 |
 | Reset and pole-zero replica, through R2 | 4.13 | 3.63 | 4.53 | 4.13 | 3.63 | 4.54 |
-| shaper_lp pair and mirror | 5.80 | 6.30 | 5.46 | 1.70 | 1.77 | 1.64 |
+| shaper_lp pair and mirror | 5.80 | 6.30 | 5.46 | 1.90 | 2.03 | 1.83 |
 | shaper_lp reference follower | 1.45 | 1.47 | 1.43 | none | none | none |
 | Threshold circuit | 2.10 | 2.12 | 2.08 | 1.62 | 1.66 | 1.58 |
-| Comparator | 0.72 | 0.78 | 0.86 | 0.81 | 0.90 | 0.90 |
-| Trip point | 8.70 | 8.70 | 8.75 | 4.94 | 4.53 | 5.33 |
-| Dispersion, threshold bench (e) | 419 | 511 | 348 | 237 | 260 | 212 |
+| Comparator | 0.72 | 0.78 | 0.86 | 0.82 | 0.90 | 0.90 |
+| Trip point | 8.70 | 8.70 | 8.75 | 5.04 | 4.67 | 5.42 |
+| Dispersion, threshold bench (e) | 419 | 511 | 348 | 242 | 268 | 217 |
 
-Stage 2's gain of two carried stage 1's offset twice and its own twice, and its reference follower added the third term. Fix: stage 2 is a unity-gain follower, with no divider or reference, and stage 1 carries the whole mid-band gain through C2 and R2 split into two sections. Stage 1's pair is pfet_01v8 (5.9 mV um against 10.9 for the lvt flavour), its gates sitting at VBL, with nfet_01v8 mirror and sink. Stage 2's mirror is 16/2, which the zero resistor of its Miller capacitor pays for, and its pair 120/1. The threshold pair is 64/6, the signal pair's W/L at four times its area, so the threshold scale stays 1 (0.995 at tt, 0.998 before). Gain and peaking at 10, 20 and 30 pF keep their values within 2.1% at every corner, and the shaper's worst margin is 62.1 degrees. The reset and replica term is unchanged, because the seeds draw the preamplifier's devices first. The other terms moved with the design and with the draws, which follow the order of the devices in the netlist. The larger threshold pair adds gate capacitance behind the bench's 10 kOhm at each pin, so the bench's ramp reads 2.95 mV of hysteresis at tt where 100 ohm sources give 2.70 mV.
+Stage 2's gain of two carried stage 1's offset twice and its own twice, and its reference follower added the third term. Fix: stage 2 is a unity-gain follower, with no divider or reference, and stage 1 carries the whole mid-band gain through C2 and R2 split into two sections. Stage 1's pair is pfet_01v8 (5.9 mV um against 10.9 for the lvt flavour), its gates sitting at VBL, with nfet_01v8 mirror and sink. Stage 2's mirror is 12/1.5, which the zero resistor of its Miller capacitor pays for, and its pair 160/0.75. The threshold pair is 64/6, the signal pair's W/L at four times its area, so the threshold scale stays 1 (0.995 at tt, 0.998 before). Gain and peaking at 10, 20 and 30 pF keep their values within 2.4% at every corner, and the shaper's worst margin is 65.3 degrees. The reset and replica term is unchanged, because the seeds draw the preamplifier's devices first. The other terms moved with the design and with the draws, which follow the order of the devices in the netlist. The larger threshold pair adds gate capacitance behind the bench's 10 kOhm at each pin, so the bench's ramp reads 2.95 mV of hysteresis at tt where 100 ohm sources give 2.70 mV.
 
 **Stage 1's tail at ss_cold.** With the pfet_01v8 pair the tail keeps 0.19 V at ss_cold, about 45 mV above its Vdsat, and gives 23.6 uA instead of 28 uA because of the L = 1 tail's channel-length modulation. Widening the stage's bias diode and mirrors twice did not bring the current back (23.6 uA), and was dropped. The stage keeps 78.4 degrees at ss_cold.
 
