@@ -75,118 +75,128 @@ xcchi ccomp gain_hi OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset transconductor
-* the 1 uA diode that preamp_load mirrors for the input cascode
+* IB_GF follows n ut over r (bias.sp), and the units' pairs run in weak inversion, so gf
+* follows 1/r and cf/gf the rc product: 0.66 us at tt, 1.0 at ss_cold, 0.45 at ff_hot.
+* this diode also sets the input cascode in preamp_load
 xmgfref IB_GF IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=18
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset units
-* gate resistors for the units and the replica, scaled so that both see OUT through the same delay
+* three equal units of 1/180 of IB_GF, the third on only with GAIN_LO, so gf steps with
+* cf by exactly 3/2. the mirror is small because its pole must sit well above the reset's
+* own corner, or the decay rings
 
-xmu1t1 u1s1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu1t2 u1s2 IB_GF u1s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu1t3 u1s3 IB_GF u1s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu1t4 u1s4 IB_GF u1s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu1t5 u1s5 IB_GF u1s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1t1 u1s1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1t2 u1s2 IB_GF u1s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1t3 u1s3 IB_GF u1s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1t4 u1s4 IB_GF u1s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1t5 u1s5 IB_GF u1s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu1sw unit1 VSS u1s5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu1a umir1 OUT unit1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmu1b FB VREF_PRE unit1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmu1m umir1 umir1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmu1o FB umir1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmu1m umir1 umir1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1o FB umir1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xmu2t1 u2s1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu2t2 u2s2 IB_GF u2s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu2t3 u2s3 IB_GF u2s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu2t4 u2s4 IB_GF u2s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu2t5 u2s5 IB_GF u2s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2t1 u2s1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2t2 u2s2 IB_GF u2s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2t3 u2s3 IB_GF u2s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2t4 u2s4 IB_GF u2s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2t5 u2s5 IB_GF u2s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu2sw unit2 VSS u2s5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu2a umir2 OUT unit2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmu2b FB VREF_PRE unit2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmu2m umir2 umir2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmu2o FB umir2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmu2m umir2 umir2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2o FB umir2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xmu3t1 u3s1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu3t2 u3s2 IB_GF u3s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu3t3 u3s3 IB_GF u3s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu3t4 u3s4 IB_GF u3s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmu3t5 u3s5 IB_GF u3s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3t1 u3s1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3t2 u3s2 IB_GF u3s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3t3 u3s3 IB_GF u3s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3t4 u3s4 IB_GF u3s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3t5 u3s5 IB_GF u3s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu3sw unit3 gain_hi u3s5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu3a umir3 OUT unit3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmu3b FB VREF_PRE unit3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmu3m umir3 umir3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmu3o FB umir3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmu3m umir3 umir3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3o FB umir3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* leakage sink and its source
-xmsink1 FB hold sk1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmsink2 sk1 hold sk2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmsink3 sk2 hold sk3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmsink4 sk3 hold sk4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmsink5 sk4 hold sk5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmsink6 sk5 hold sk6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmsink7 sk6 hold sk7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmsink8 sk7 hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmcs1 cs1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcs2 cs2 IB_GF cs1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcs3 cs3 IB_GF cs2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcs4 cs4 IB_GF cs3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcs5 FB IB_GF cs4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* overload boost
+* a pair skewed 1:9 and a threshold of half its tail keep the boost off until OUT is
+* about 75 mV below VREF_PRE, past the 6 fC of the low gain. beyond it the excess, about
+* 100 nA at most, is mirrored by half into FB and by five into PZ, so the replica follows
+* the faster recovery and the shaper sees no step. short devices keep bdet fast
+xmbt bt IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.87 as=0.87 pd=7.9 ps=7.9
+xmba bdet OUT bt VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbb VSS VREF_PRE bt VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 nf=9 ad=1.45 as=1.45 pd=14.5 ps=14.5
+xmbr bref IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.44 as=0.44 pd=4.37 ps=4.37
+xmbrd bref bref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbth bdet bref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbd bdet bdet VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.44 as=0.44 pd=4.37 ps=4.37
+xmbk FB bdet VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbkp PZ bdet VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=10 ad=1.6 as=1.6 pd=14.1 ps=14.1
 
-* slow integrator
-xmif1 outf VDD if1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmif2 if1 VDD if2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmif3 if2 VDD if3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmif4 if3 VDD if4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmif5 if4 VDD if5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmif6 if5 VDD if6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmif7 if6 VDD if7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmif8 if7 VDD OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcoutf outf VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmia hold outf itail VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmib imir VREF_PRE itail VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmim imir imir VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmio hold imir VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xchold hold VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* start-up boost
+* the same detector for OUT above VREF_PRE, skewed 2:5 for a threshold near 35 mV,
+* sources up to about 50 nA into FB, which finishes charging the strip once the start-up
+* assist below lets go. signals only take OUT below VREF_PRE
+xmut ut bref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.44 as=0.44 pd=4.37 ps=4.37
+xmua updet OUT ut VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.44 as=0.44 pd=4.37 ps=4.37
+xmub VDD VREF_PRE ut VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 nf=5 ad=0.87 as=0.87 pd=8.7 ps=8.7
+xmuth updet IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.44 as=0.44 pd=4.37 ps=4.37
+xmud updet updet VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=2 ad=0.44 as=0.44 pd=4.37 ps=4.37
+xmuk FB updet VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* leakage path
+* a slow transconductor with two outputs holds a sink and a source off until the units
+* carry more than about 3 mV of OUT; the outputs are skewed 1.15:1 in opposite senses, so
+* only one of the two can conduct, and neither adds noise without leakage. each hold
+* node sits on the rail of its own device, so both start off at power-up
+xmla lca OUT ltail VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlb lcb VREF_PRE ltail VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlt ltail nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmlda lca lca VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmldb lcb lcb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlca lna lca VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlna lna lna VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsu sink_hold lcb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsd sink_hold lna VSS VSS sky130_fd_pr__nfet_01v8 w=4.6 l=20 ad=1.33 as=1.33 pd=9.78 ps=9.78
+xmlpu source_hold lcb VDD VDD sky130_fd_pr__pfet_01v8 w=4.6 l=20 ad=1.33 as=1.33 pd=9.78 ps=9.78
+xmlpd source_hold lna VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcsh VSS sink_hold VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcsr VDD source_hold VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsk1 FB sink_hold sk1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsk2 sk1 sink_hold sk2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsk3 sk2 sink_hold sk3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsk4 sk3 sink_hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmsr1 FB source_hold sr1 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsr2 sr1 source_hold sr2 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsr3 sr2 source_hold sr3 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsr4 sr3 source_hold VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* slow bias, about 19 nA
 xmnr1 nr1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnr2 nr2 IB_GF nr1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnr3 nref IB_GF nr2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnref nref nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmit itail nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmib1 itail boost ib1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmib2 ib1 nref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up assist
-xmdet sense OUT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* with OUT at its upper rail xmdet is off, sense falls and xmlift charges IN and the strip
+* with about 0.5 uA from xmlfs, slow enough for the loop to take over without ringing. in
+* operation sense sits at VDD and xmlift is off
+xmdet sense OUT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=4 ad=0.73 as=0.73 pd=6.45 ps=6.45
 xmdpd sense nref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlift IN sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmsip start sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmsin start sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmpre hold start href VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmhr1 hr1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmhr2 hr2 IB_GF hr1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmhr3 hr3 IB_GF hr2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmhr4 hr4 IB_GF hr3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmhr5 href IB_GF hr4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmhref1 href href hk1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmhref2 hk1 href hk2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmhref3 hk2 href hk3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmhref4 hk3 href hk4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmhref5 hk4 href hk5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmhref6 hk5 href hk6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmhref7 hk6 href hk7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmhref8 hk7 href VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmbup boost sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmbdn boost nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcboost boost VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlfs lift IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=10 ad=1.6 as=1.6 pd=14.1 ps=14.1
+xmlift IN sense lift VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pole-zero replica
-xmpt1 ps1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
-xmpt2 ps2 IB_GF ps1 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
-xmpt3 ps3 IB_GF ps2 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
-xmpt4 ps4 IB_GF ps3 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
-xmpt5 ps5 IB_GF ps4 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpt1 ps1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpt2 ps2 IB_GF ps1 VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpt3 ps3 IB_GF ps2 VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpt4 ps4 IB_GF ps3 VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpt5 ps5 IB_GF ps4 VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 xmpsw pz_tail VSS ps5 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 xmpza pz_mirror OUT pz_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
 xmpzb PZ VREF_PRE pz_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
-xmpzm pz_mirror pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=20 ad=3 as=3 pd=31.6 ps=31.6
-xmpzo PZ pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=20 ad=3 as=3 pd=31.6 ps=31.6
+xmpzm pz_mirror pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpzo PZ pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 
 .ends preamp_core
