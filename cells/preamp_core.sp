@@ -122,8 +122,8 @@ xmu3o FB umir3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 * overload boost
 * a pair skewed 1:9 and a threshold of half its tail keep the boost off until OUT is
 * about 75 mV below VREF_PRE, past the 6 fC of the low gain. beyond it the excess, about
-* 100 nA at most, is mirrored by half into FB and by five into PZ, so the replica follows
-* the faster recovery and the shaper sees no step. short devices keep bdet fast
+* 100 nA at most, goes into FB and ten times it into PZ, so the replica follows the faster
+* recovery and the shaper sees no step. short devices keep bdet fast
 xmbt bt IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.87 as=0.87 pd=7.9 ps=7.9
 xmba bdet OUT bt VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbb VSS VREF_PRE bt VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 nf=9 ad=1.45 as=1.45 pd=14.5 ps=14.5
@@ -131,8 +131,8 @@ xmbr bref IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.44 as=0.44 pd=
 xmbrd bref bref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbth bdet bref VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbd bdet bdet VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.44 as=0.44 pd=4.37 ps=4.37
-xmbk FB bdet VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbkp PZ bdet VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 nf=10 ad=1.6 as=1.6 pd=14.1 ps=14.1
+xmbk FB bdet VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.44 as=0.44 pd=4.37 ps=4.37
+xmbkp PZ bdet VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=20 ad=3.05 as=3.05 pd=27.1 ps=27.1
 
 * start-up boost
 * the same detector for OUT above VREF_PRE, skewed 2:5 for a threshold near 35 mV,
@@ -146,21 +146,22 @@ xmud updet updet VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=2 ad=0.44 as=0.44 pd
 xmuk FB updet VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * leakage path
-* a slow transconductor with two outputs holds a sink and a source off until the units
-* carry more than about 3 mV of OUT; the outputs are skewed 1.15:1 in opposite senses, so
-* only one of the two can conduct, and neither adds noise without leakage. each hold
-* node sits on the rail of its own device, so both start off at power-up
+* a slow transconductor with two outputs holds a sink and a source off until OUT sits
+* about 5 mV from VREF_PRE. the outputs are skewed 7:6 in opposite senses, so only one of
+* the two can conduct, and neither adds noise without leakage. the skew is a count of equal
+* fingers because a wider finger lands in another model bin. each hold node sits on the
+* rail of its own device, so both start off at power-up
 xmla lca OUT ltail VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlb lcb VREF_PRE ltail VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlt ltail nref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmlda lca lca VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmldb lcb lcb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlca lna lca VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlna lna lna VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlsu sink_hold lcb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlsd sink_hold lna VSS VSS sky130_fd_pr__nfet_01v8 w=4.6 l=20 ad=1.33 as=1.33 pd=9.78 ps=9.78
-xmlpu source_hold lcb VDD VDD sky130_fd_pr__pfet_01v8 w=4.6 l=20 ad=1.33 as=1.33 pd=9.78 ps=9.78
-xmlpd source_hold lna VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlda lca lca VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=10 nf=6 ad=1.02 as=1.02 pd=9.03 ps=9.03
+xmldb lcb lcb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=10 nf=6 ad=1.02 as=1.02 pd=9.03 ps=9.03
+xmlca lna lca VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=10 nf=6 ad=1.02 as=1.02 pd=9.03 ps=9.03
+xmlna lna lna VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=10 nf=6 ad=1.02 as=1.02 pd=9.03 ps=9.03
+xmlsu sink_hold lcb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=10 nf=6 ad=1.02 as=1.02 pd=9.03 ps=9.03
+xmlsd sink_hold lna VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=10 nf=7 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xmlpu source_hold lcb VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=10 nf=7 ad=1.16 as=1.16 pd=10.32 ps=10.32
+xmlpd source_hold lna VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=10 nf=6 ad=1.02 as=1.02 pd=9.03 ps=9.03
 xcsh VSS sink_hold VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcsr VDD source_hold VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsk1 FB sink_hold sk1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
