@@ -14,7 +14,23 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **Replica too large for the preamplifier's speed.** A pole-zero replica pair of 60/6 (360 um2) was tried for its offset; its gate became most of OUT's load, and the 30 pF rise at tt reached 26.2 ns and peaking at ss_cold with 30 pF 123.7 ns. Fix: 40/4 with nf=10 (160 um2), ten times the reset pair's W/L at ten times its current, so both run at one inversion level.
 
-**Bodies of the reset and replica pairs on VDD.** Tried on the extracted core to take the pairs' n-well off their tails. The undershoot fell from 2.0 to 1.1%, but the replica's gate-to-body capacitance then loaded OUT and the rise at 20 pF went from 13 to 23 ns. The bodies stay on the tails.
+**Bodies of the reset and replica pairs on VDD.** Tried on the extracted core to take the pairs' n-well off their tails. The undershoot fell from 2.0 to 1.1%, but the replica's gate-to-body capacitance then loaded OUT and the rise at 20 pF went from 13 to 23 ns. The bodies stayed on the tails then. The reset of three equal units has them on VDD again, which takes the tails' n-well capacitance out of the reset's inner nodes; the units and the replica sit in weak inversion at a few nA a finger, and the schematic's rise at 20 pF and tt is 14.4 ns (pulse bench) against 13.2 ns with the old reset.
+
+**Reset decay of 0.33 us on the PTAT reference.** With IB_GF from the new reference (0.93 uA at tt, a current that follows n UT over R) the equal reset units at 1/90 of it gave a decay of 330 ns at tt (model bench, schematic), below the window of 0.5 to 1 us. Fix: unit tails of five 1/4 devices, 1/180 of IB_GF; 658, 963 and 437 ns at tt, ss_cold and ff_hot, a spread of 2.2 to 1.
+
+**Reset mirror pole in the reset loop.** The unit mirrors were first made 1/8 for matching. Their gate capacitance at about 3 nA put the mirror pole at 1.7 times the reset's corner, and the preamplifier's step overshot its baseline before 1.3 us, which the model bench refused as a decay. Fix: 1/2 mirrors, whose pole sits about five times above the corner; the offset that they add is in the dispersion row (361 e at ss_cold, 30 samples, schematic).
+
+**Reset slewing for 3 us after 60 fC.** The units carry 10 nA in high gain at tt and 8 nA at ss_cold, so 55 fC on Cf takes several microseconds to leave. A first boost sank current from FB alone, and the shaper dipped 150 mV below its rest while the replica lagged. A boost copy of ten into PZ was then added, first as one large output device on the detector's diode, whose 0.35 pF held the diode node to a ramp of 2.5 us. The boost's tail, a single pfet four times the unit's width, carried 1.5 times the unit's current rather than four, because a wider device falls in another model bin. Fix: every ratio in the reset is a count of equal fingers, the detector runs at about 200 nA with short output devices, and the boost into FB equals the detector's excess over half its tail. With half that boost the recovery read 2.79 us at ss_cold; with the full boost it reads 1.13, 2.07 and 1.19 us at tt, ss_cold and ff_hot (overload bench, schematic).
+
+**Pole-zero tail at ss_cold.** The shaper's tail 1 us after a 1 fC peak is +0.31% at ss_cold, -0.03% at tt and -0.12% at ff_hot with the new reset, and +0.35% at ss_cold with the old one (model bench, schematic), so the shaper carries about a tenth of OUT's distance from VREF_PRE after an overload at ss_cold. Cascodes on the unit and replica mirror outputs, which hold FB and PZ at the same drain voltage, were tried: the decay at ss_cold went from 963 to 1146 ns and the tail to +0.46%, and they were removed. The doubled boost above keeps the recovery inside its row.
+
+**Leakage of -20 nA with a fixed source.** A slow integrator that drove one sink against a fixed 11 nA source held +20 nA within 0.7 mV at OUT, but at -20 nA the sink ran dry and the units took the rest: OUT moved 32 mV and the shaper's baseline 98 mV (leakage bench, tt). A fixed source of 35 nA would have held -20 nA at ss_cold, but its shot noise and the sink's would have cost about 5% of ENC. Fix: a class-B path, a slow transconductor whose two outputs drive a sink and a source, skewed in opposite senses so that neither conducts within about 5 mV of VREF_PRE. The ENC at tt is 709 e against 704 e with the old reset (noise bench, schematic).
+
+**Leakage path awake at rest.** The first skew of the class-B outputs was 4.6 um against 4 um at l = 20. In the operating point the source's hold node sat at 0.72 to 1.19 V instead of VDD, and its stack passed 0.07 to 0.54 nA, because the wider device lands in another model bin and the ratio came out 1.02 to 1.06 instead of 1.15. Fix: seven fingers against six of equal width and length.
+
+**Start-up assist toggling, and the strip left short.** The first assist lifted IN through a 0.42/4 pfet with its full gate drive while OUT sat at its upper rail. During the supply ramp it toggled for 15 us with the rail detector, and it let go while IN was still 20 mV short, which the units' 10 nA then charged into the strip over tens of microseconds: the channel was ready 122 us after the supply passed 90% (startup bench, tt). Fix: the lift current is limited to about 0.5 uA from IB_GF, the rail detector is wider so it trips nearer the rail, and a start-up boost (the overload boost's mirror image) sources up to 50 nA while OUT sits more than 35 mV above VREF_PRE. Ready at 72, 82 and 62 us at tt, ss_cold and ff_hot (schematic). What remains is set by the 11.6 us filter on the input source's gate line, which settles after the supply.
+
+**Low-gain margin with a series resistor on Cf1.** Without compensation the low gain read 49 to 51 degrees with 2 pF on IN (loop bench, schematic). A zero resistor in series with Cf1, 25 to 200 kOhm of res_high_po, was tried first; no value brought the margin to 55 degrees, and the larger ones lowered it. Fix: 0.4 pF on OUT, switched in with Cf1, 67 to 68 degrees at the three corners.
 
 ## Shaper
 
