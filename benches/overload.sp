@@ -34,6 +34,8 @@ xgain gain_lo logic50 value={gain_lo*vdd}
 xload hit vdd hitload
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(xdut.sho) v(xdut.pre) v(xdut.vref_pre) v(hit)
 
 * threshold at 0.8 fC from a 1 fC calibration
@@ -49,31 +51,10 @@ alterparam qover=60f
 alterparam qafter=2f
 reset
 
+* 60 fC, then 2 fC 3 us later, written out for benches/overload.py
 tran 0.1n 5u 0 0.5n
-meas tran rest avg v(xdut.sho) from=0.8u to=0.99u
-meas tran vref_rest avg v(xdut.vref_pre) from=0.8u to=0.99u
-meas tran pre_rest avg v(xdut.pre) from=0.8u to=0.99u
-meas tran pre_min min v(xdut.pre) from=1u to=4u
-
-* recovery: the last time before the 2 fC pulse that the shaper is more than 5 mV from its rest
-let hit_time = 1.00125u
-let window = (time ge hit_time) * (time lt 3.99u)
-let outside = abs(v(xdut.sho) - rest) gt 5m
-let last_outside = vecmax(outside * window * time)
-let recovery_us = (last_outside - hit_time) * 1e6
-let shaper_min_mv = (vecmin(v(xdut.sho) + 10 * (1 - window)) - rest) * 1e3
-
-* rising edges of HIT after the 2 fC pulse
-let high = v(hit) gt 0.9
-let count = length(high)
-let rising = (high[1,count-1] - high[0,count-2]) gt 0.5
-let later = time[1,count-1]
-let fired_after = floor(mean(rising * (later ge 4u) * (later lt 4.6u)) * length(rising) + 0.5)
-
-let after = time ge hit_time
-let vref_kick_mv = vecmax(abs(v(xdut.vref_pre) - vref_rest) * after) * 1e3
-let pre_swing_mv = (pre_rest - pre_min) * 1e3
+wrdata overload_60fc.txt v(xdut.sho) v(xdut.pre) v(xdut.vref_pre) v(hit)
 let gain_mv_fc = $gain_mv_fc
-print gain_mv_fc recovery_us shaper_min_mv fired_after vref_kick_mv pre_swing_mv
+print gain_mv_fc
 .endc
 .end

@@ -78,6 +78,17 @@ def crossing(time, values, level, after, falling):
     raise DataError(f"the waveform never goes {direction} {level:g} V after {after:g} s")
 
 
+def rising_edges(time, values, level):
+    """Times at which the waveform rises above `level`, interpolated between samples."""
+    edges = []
+    for i in range(1, len(time)):
+        before, now = values[i - 1], values[i]
+        if before <= level < now:
+            share = (level - before) / (now - before)
+            edges.append(time[i - 1] + share * (time[i] - time[i - 1]))
+    return edges
+
+
 def interpolate(time, values, at):
     index = bisect.bisect_left(time, at)
     if index == 0:

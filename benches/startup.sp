@@ -32,6 +32,9 @@ xgain gain_lo logic50 value={gain_lo*vdd}
 xload hit vdd hitload
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 * the master current is the voltage across the core's resistor, so the ratio needs no resistor value
 op
 let intended = v(xdut.xbias.nrs)
@@ -56,37 +59,8 @@ if settle_us < 0
 end
 print iref_ratio settle_us
 
-* ready: the first pulse from which every later one fires with the shaper within 5 mV of
-* its rest in the microsecond before it. the rest is taken before the last pulse, because
-* the train's 0.4 nA moves the baseline by a few millivolts from the operating point
-let high = v(hit) gt 0.9
-let count = length(high)
-let rising = (high[1,count-1] - high[0,count-2]) gt 0.5
-let later = time[1,count-1]
-meas tran rest_train avg v(xdut.sho) from=251u to=251.98u
-let rest_shift_mv = (rest_train - $rest) * 1e3
-let off_rest = abs(v(xdut.sho) - rest_train)
-let pulses = 33
-let good = vector(33)
-let k = 0
-while k < pulses
-  let start = 92u + k * 5u
-  let fired = mean(rising * (later ge start) * (later lt start + 2u)) * length(rising)
-  let drift = vecmax(off_rest * (time ge start - 1u) * (time lt start - 20n))
-  let good[k] = (fired ge 1) * (drift lt 5m)
-  let k = k + 1
-end
-let first_ready = pulses
-let k = pulses - 1
-while k ge 0
-  if good[k] = 0
-    break
-  end
-  let first_ready = k
-  let k = k - 1
-end
-let ready_us = (92u + first_ready * 5u - t90) * 1e6
-let pulses_fired = mean(good) * pulses
-print first_ready pulses_fired rest_shift_mv ready_us
+* benches/startup.py takes the ready time from these
+wrdata startup_run.txt v(vdd) v(xdut.sho) v(hit)
+echo rest = $rest > startup_op.txt
 .endc
 .end

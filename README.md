@@ -89,7 +89,7 @@ Plain ngspice decks under benches/; each instantiates the channel with the strip
 | loop | pm_deg, crossover (post: benches/loopgain.py), at 10, 20, 30 pF; at 10 pF also the drawn core's row in signoff/preamp_core.toml | .ac | 5 s each strip |
 | shaper_loop | pm_deg of both shaper stages (post: benches/loopgain.py) | .ac | 7 s |
 | threshold | offset_e, trip points, 2 us-pulse gain | 1 ns / 5 ns | 17 s each sample |
-| startup | iref_ratio, settle_us | 10 ns / 20 ns | 14 s |
+| startup | iref_ratio, settle_us; ready_us, pulses_fired, rest_shift_mv of the 2 fC train (post: benches/startup.py) | 10 ns / 20 ns | 14 s |
 | testmode | err_pct, plate_settle_ns | 0.1 ns / 0.5 ns | 46 s |
 | power | power_mw | 1 ns / 10 ns | 3 s |
 | hits | fired_2fc, fired_0p4fc | 0.1 ns / 0.5 ns | 70 s |
@@ -104,7 +104,7 @@ Plain ngspice decks under benches/; each instantiates the channel with the strip
 |---|---|
 | cells/ | leaf cells (bias, pulser, preamp_core, preamp_load, shaper_cr, shaper_lp, threshold, comparator) and the files that connect them (preamp.sp, shaper.sp, channel.sp) |
 | layout/ | the Magic script of preamp_core and the script of its picture |
-| benches/ | ngspice benches, their post scripts (pulse.py, enc.py, loopgain.py, wrdata.py), the board models and the crossings runner |
+| benches/ | ngspice benches, their post scripts (pulse.py, enc.py, loopgain.py, lowgain.py, overload.py, startup.py, wrdata.py), the board models and the crossings runner |
 | model/ | the real-number model of the channel (channel.sv), its command bench (run.py, blocks.sp, amplitude_tb.sv, scan_tb.sv) and the s-curve fit (scurve.py) |
 | rtl/ | the test-mode sequencer, its testbench and reset test, and the script that runs them |
 | flow/ | the stock flow's configuration and SDC for the sequencer, and flow.py, which runs it and reads its reports |
