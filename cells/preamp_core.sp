@@ -75,63 +75,55 @@ xcchi ccomp gain_hi OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset transconductor
-* the 1 uA reference is divided by about 100 so that the pair runs in weak inversion near
-* 5 nA a side, which gives cf/gf of 0.96 us at tt (0.53 at ff_hot, 1.6 at ss_cold) with
-* shot noise only. the tail is a stack of five unit devices against 18 in parallel in the
-* diode, which holds the ratio within 3% over process and temperature where a single long
-* device moves 2x. the longer the reset, the less of the offset below reaches the baseline
+* the 1 uA diode that preamp_load mirrors for the input cascode
 xmgfref IB_GF IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=18
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgftail1 gf_stack1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgftail2 gf_stack2 IB_GF gf_stack1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgftail3 gf_stack3 IB_GF gf_stack2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgftail4 gf_stack4 IB_GF gf_stack3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmgftail5 tail IB_GF gf_stack4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the offset between this pair and the replica's reaches the baseline through stage 1's
-* r2 and both stages' gain, so the pair is 144 um2 (2/8 gave 4.5 mV rms at OUT, 12/12 with
-* a 2/8 mirror gives 2.1 mV). the mirror stays small because its pole sits in the reset
-* loop, a few times above the reset's own corner. each is drawn as four fingers, aabbbbaa
-* between dummies on tail. the layout joins gf_mirror and tail with short local wiring
-* (about 23 fF on gf_mirror, and the pair's n-well of about 80 fF on tail), because both
-* detune the replica, whose own nodes scale with its current
-xmgfa gf_mirror OUT tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=12 nf=4
-+ ad=2.175 as=2.175 pd=16.45 ps=16.45
-xmgfb FB VREF_PRE tail tail sky130_fd_pr__pfet_01v8_lvt w=12 l=12 nf=4
-+ ad=2.175 as=2.175 pd=16.45 ps=16.45
-xmgfm gf_mirror gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgfo FB gf_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pole-zero replica of the reset transconductor
-* the same circuit from the same diode at ten times the current, so that its gm over c1
-* in the shaper, taken through the input follower's gain of 0.95, equals gf over cf and the
-* reset's tail is cancelled in stage 1. it compares OUT with the same VREF_PRE, so at rest
-* it carries only its offset. the pair has ten times the reset pair's w/l, which keeps both
-* at one inversion level so the gm ratio holds at every corner, but only 160 um2: its gate
-* is most of OUT's load, and 360 um2 stretched the rise at 30 pF from 20 to 26 ns
-xmpztail1 pz_stack1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpztail2 pz_stack2 IB_GF pz_stack1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpztail3 pz_stack3 IB_GF pz_stack2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpztail4 pz_stack4 IB_GF pz_stack3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpztail5 pz_tail IB_GF pz_stack4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=10
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpza pz_mirror OUT pz_tail pz_tail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=10
-+ ad=6.38 as=6.38 pd=47.19 ps=47.19
-xmpzb PZ VREF_PRE pz_tail pz_tail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=10
-+ ad=6.38 as=6.38 pd=47.19 ps=47.19
-xmpzm pz_mirror pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10
-+ ad=3.19 as=3.19 pd=25.19 ps=25.19
-xmpzo PZ pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10
-+ ad=3.19 as=3.19 pd=25.19 ps=25.19
+* reset units
+
+xmu1t1 u1s1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1t2 u1s2 IB_GF u1s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1t3 u1s3 IB_GF u1s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1t4 u1s4 IB_GF u1s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1t5 u1s5 IB_GF u1s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1sw unit1 VSS u1s5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1a umir1 OUT unit1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu1b FB VREF_PRE unit1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu1m umir1 umir1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu1o FB umir1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xmu2t1 u2s1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2t2 u2s2 IB_GF u2s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2t3 u2s3 IB_GF u2s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2t4 u2s4 IB_GF u2s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2t5 u2s5 IB_GF u2s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2sw unit2 VSS u2s5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2a umir2 OUT unit2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu2b FB VREF_PRE unit2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu2m umir2 umir2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu2o FB umir2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xmu3t1 u3s1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3t2 u3s2 IB_GF u3s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3t3 u3s3 IB_GF u3s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3t4 u3s4 IB_GF u3s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3t5 u3s5 IB_GF u3s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3sw unit3 gain_hi u3s5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3a umir3 OUT unit3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu3b FB VREF_PRE unit3 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmu3m umir3 umir3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3o FB umir3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pole-zero replica
+xmpt1 ps1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpt2 ps2 IB_GF ps1 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpt3 ps3 IB_GF ps2 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpt4 ps4 IB_GF ps3 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpt5 ps5 IB_GF ps4 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpsw pz_tail VSS ps5 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpza pz_mirror OUT pz_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
+xmpzb PZ VREF_PRE pz_tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
+xmpzm pz_mirror pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpzo PZ pz_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 
 .ends preamp_core
