@@ -80,7 +80,15 @@ xmgfref IB_GF IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=18
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset units
-
+* each device is one finger of the replica's size, drawn inside the replica's arrays on
+* its own diffusion. the pairs take the middle row of the pair array, units 1 and 2
+* mirrored about its centre and unit 3 across it with a dummy between. the mirrors take
+* the two rows either side of the tap ring between the two mirror arrays, laid out the same
+* way, and the tail stacks the two middle rows of the tail array, units 1 and 2 diagonal
+* about its centre. unit 3's pair and mirror straddle the centre and its stack sits beside
+* it, so only units 1 and 2 share the replica's centroid. each unit's source carries 8 to
+* 10 fF of wiring and its mirror node 18 to 22 fF, most of it the column down through the
+* upper mirror array
 xmu1t1 u1s1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu1t2 u1s2 IB_GF u1s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu1t3 u1s3 IB_GF u1s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -115,6 +123,11 @@ xmu3m umir3 umir3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.5
 xmu3o FB umir3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pole-zero replica
+* twenty units in parallel, drawn finger by finger. the pair is a checkerboard of a and b
+* fingers on separate diffusions, point-symmetric about the array's centre and framed by
+* dummies on VDD, and the mirror is drawn the same way in two arrays with dummies on VSS.
+* the tail stacks run two to a row of the tail array, outwards from a middle VDD strip,
+* each with its switch at the row's end, and the 1 uA diode takes the first and last rows
 xmpt1 ps1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 xmpt2 ps2 IB_GF ps1 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 xmpt3 ps3 IB_GF ps2 VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6

@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R12
      - A 4 fC pulse at tt undershot by 16% of its peak and rang, because nothing cancelled the reset's 0.77 us tail.
      - high
-     - A replica of the reset transconductor in preamp_core, ten times the reset from the same IB_GF diode, compares OUT with the same VREF_PRE and feeds stage 1's summing node through the port PZ. C1 sets the ratio (Gpz / C1 equal to Gf / Cf through the follower's gain). The reset pair is drawn a a b b b b a a between dummies tied wholly to tail, and the reset's inner nodes are wired locally, because their wiring capacitance detuned the cancellation on the extracted core (see the failure log).
+     - A replica of the reset transconductor in preamp_core, ten times the reset from the same IB_GF diode, compares OUT with the same VREF_PRE and feeds stage 1's summing node through the port PZ. C1 sets the ratio (Gpz / C1 equal to Gf / Cf through the follower's gain). The reset's three units are drawn inside the replica's arrays, every device one finger of the replica's own size, with dummies round each array, and each unit's inner nodes carry 8 to 22 fF of wiring, because the wiring capacitance of these nodes detuned the cancellation on the extracted core (see the failure log).
      - project row undershoot (pulse bench, 4 fC, every corner) in signoff run: 1.14% at tt, 0.64% at ss_cold, 1.86% at ff_hot (current run); hits at every corner.
    * - R13
      - The input device's gate resistance, about 11 ohm with one-sided gate contacts, is invisible to a capacitance-only extraction.

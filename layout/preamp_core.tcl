@@ -53,16 +53,22 @@ proc device {name model x y w l nf {m 1} {options {}} {turn 0}} {
     identify $name
     select clear
     set ring [cellname list property $cell FIXED_BBOX]
+    if {$ring eq ""} { set ring {0 0 0 0} }
+
+    # fingers on their own diffusion (doverlap 0) sit l + 0.86 apart
     set pitch [expr {max($l, 0.19) + 0.29}]
+    if {[dict exists $options doverlap] && [dict get $options doverlap] == 0} { set pitch [expr {$l + 0.86}] }
     set gpc [expr {[string match *pfet* $model] ? 0.32 : 0.275}]
     set dy [expr {$w + 2 * $gpc + 0.33 + 0.21}]
-    return [dict create x $x y $y w $w nf $nf m $m pitch $pitch gpc $gpc dy $dy \
+    return [dict create x $x y $y w $w l $l nf $nf m $m pitch $pitch gpc $gpc dy $dy \
         left [expr {$x + [lindex $ring 0] * 0.005}] bottom [expr {$y + [lindex $ring 1] * 0.005}] \
         right [expr {$x + [lindex $ring 2] * 0.005}] top [expr {$y + [lindex $ring 3] * 0.005}]]
 }
 
 proc strip_x {d k} { expr {[dict get $d x] + ($k - [dict get $d nf] / 2.0) * [dict get $d pitch]} }
 proc gate_x {d i} { expr {[dict get $d x] + ($i - ([dict get $d nf] - 1) / 2.0) * [dict get $d pitch]} }
+proc left_x {d i} { expr {[gate_x $d $i] - [dict get $d l] / 2.0 - 0.145} }
+proc right_x {d i} { expr {[gate_x $d $i] + [dict get $d l] / 2.0 + 0.145} }
 proc row_y {d r} { expr {[dict get $d y] + ($r - ([dict get $d m] - 1) / 2.0) * [dict get $d dy]} }
 proc strip_top {d r} { expr {[row_y $d $r] + [dict get $d w] / 2.0} }
 proc strip_bottom {d r} { expr {[row_y $d $r] - [dict get $d w] / 2.0} }
@@ -338,363 +344,556 @@ foreach d [list $invp $invn $switch] y [list $vdd_mid $vss_mid $vss_mid] {
     via1 $x $y
 }
 
-# the right of this row (x 32 to 47) is left free for a compensation capacitor on OUT
-# and its switch
-
-# reset pair: four rows of three fingers, a in the middle rows and b in the outer ones,
-# each row with a dummy at alternate ends (common centroid). the pair's well and ring are
-# tail, and every dummy is tied wholly to tail
-set row3_y [expr {$row2_y + 21.9}]
-set pair [device xmgfab sky130_fd_pr__pfet_01v8_lvt 21.3 $row3_y 3 12 3 4 {viagate 25 viagl 100 viagr 100}]
-set pair_strips {{tail tail FB tail} {tail gf_mirror tail tail} {tail tail gf_mirror tail} {tail FB tail tail}}
-set mirror_x 44.6
-set m_column 41.2
-set fb_column 42.2
-for {set r 0} {$r < 4} {incr r} {
-    set y [row_y $pair $r]
-    rect m2 [dict get $pair left] [expr {$y - 1.45}] [dict get $pair right] [expr {$y - 0.25}]
-    foreach x [list [dict get $pair left] [dict get $pair right]] { via1 $x [expr {$y - 0.85}] 0.26 1.0 }
-    foreach net [lindex $pair_strips $r] k {0 1 2 3} {
-        set x [strip_x $pair $k]
-        if {$net eq "tail"} {
-            via1 $x [expr {$y - 0.85}] 0.26 1.0
-        } else {
-            via1 $x [expr {$y + 0.85}] 0.26 1.0
-            set east [expr {$net eq "FB" ? $fb_column : $m_column}]
-            rect m2 [expr {$x - 0.13}] [expr {$y + 0.25}] [expr {$east + 0.3}] [expr {$y + 1.45}]
-            via2 $east [expr {$y + 0.85}] 0.6 1.1
+# m2 tracks, one span per line and net. two nets that meet on a line stop the script
+set tracks [dict create]
+proc track {y net x} {
+    global tracks
+    dict lappend tracks [format %.3f $y] [list $net $x]
+}
+proc draw_tracks {} {
+    global tracks
+    dict for {y points} $tracks {
+        set spans [dict create]
+        foreach point $points {
+            lassign $point net x
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] low high
+                dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+            } else {
+                dict set spans $net [list $x $x]
+            }
+        }
+        set order [lsort -real -index 1 [lmap {net span} $spans {list $net {*}$span}]]
+        for {set i 1} {$i < [llength $order]} {incr i} {
+            lassign [lindex $order [expr {$i - 1}]] before - end
+            lassign [lindex $order $i] after start
+            if {$start - $end < 0.45} { error "tracks of $before and $after meet at y $y" }
+        }
+        dict for {net span} $spans {
+            lassign $span low high
+            rect m2 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
         }
     }
+    set tracks [dict create]
 }
 
-# OUT: row 1's top pads and row 2's bottom pads, joined at the middle finger
-set low [pad_top $pair 1]
-set high [pad_bottom $pair 2]
-rect m1 [gate_x $pair 0] [expr {$low - 0.115}] [gate_x $pair 1] [expr {$low + 0.115}]
-rect m1 [gate_x $pair 1] [expr {$high - 0.115}] [gate_x $pair 2] [expr {$high + 0.115}]
-rect m1 [expr {[gate_x $pair 1] - 1.0}] [expr {$low - 0.115}] [expr {[gate_x $pair 1] + 1.0}] [expr {$high + 0.115}]
-via1 [gate_x $pair 1] $row3_y
-via2 [gate_x $pair 1] $row3_y
-
-# VREF_PRE: row 0's bottom pads and row 3's top pads, joined by an m3 column
-set vref_x 20.0
-set low [pad_bottom $pair 0]
-set high [pad_top $pair 3]
-rect m1 [gate_x $pair 1] [expr {$low - 0.115}] [gate_x $pair 2] [expr {$low + 0.115}]
-rect m1 [gate_x $pair 0] [expr {$high - 0.115}] [gate_x $pair 1] [expr {$high + 0.115}]
-foreach y [list $low $high] {
-    via1 $vref_x $y
-    via2 $vref_x $y
+# track and column contacts
+proc tap {x y net} { via1 $x $y; track $y $net $x }
+proc drop {x y net} { via2 $x $y; track $y $net $x }
+proc column {x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect m3 [expr {$x - $half}] [expr {min($y1, $y2) - 0.2}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.2}]
 }
-rect m3 [expr {$vref_x - 0.3}] [expr {$low - 0.3}] [expr {$vref_x + 0.3}] [expr {$high + 0.3}]
 
-# dummy gates to tail: the outer rows' onto the ring, the inner rows' onto the next tail track
-foreach {i y} [list 0 [dict get $pair bottom] 2 [dict get $pair top]] pad [list $low $high] {
-    set x [gate_x $pair $i]
-    rect m1 [expr {$x - 0.115}] [expr {min($y, $pad)}] [expr {$x + 0.115}] [expr {max($y, $pad)}]
+# dummy gate onto its left strip
+proc tie_gate {d i centre pad} {
+    set strip [left_x $d $i]
+    rect m1 [expr {$strip - 0.115}] [expr {$pad - 0.115}] [expr {[gate_x $d $i] - 0.5}] [expr {$pad + 0.115}]
+    rect m1 [expr {$strip - 0.115}] [expr {min($pad, $centre) - 0.115}] [expr {$strip + 0.115}] [expr {max($pad, $centre)}]
+}
+
+# low-gain compensation, turned so that its bottom-plate contact faces its switches. OUT
+# reaches the top plate under the feedback capacitors, clear of the FB riser
+set ccomp_x 39.9
+set ccomp_y 44.95
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 14 l 14]
+load preamp_core
+box values [u $ccomp_x] [u $ccomp_y] [u $ccomp_x] [u $ccomp_y]
+getcell $cell 270 child 0 0
+identify xccomp
+select clear
+set plate_top [expr {$ccomp_y + 7.93}]
+set out_x [expr {$cf_x - 3.095}]
+rect m4 [expr {$out_x - 0.24}] 36.3 [expr {$out_x + 0.24}] [expr {[lindex $caps 0] - 2.4}]
+rect m4 [expr {$out_x - 0.24}] 36.3 [expr {$ccomp_x - 6.2}] 36.9
+rect m4 [expr {$ccomp_x - 6.8}] 36.3 [expr {$ccomp_x - 6.2}] [expr {$ccomp_y - 7.0}]
+
+# compensation switches
+set low_switch [device xcclo sky130_fd_pr__nfet_01v8 33.9 56.1 2 0.15 1]
+set high_switch [device xcchi sky130_fd_pr__nfet_01v8 36.6 56.3 1 0.15 1]
+foreach d [list $low_switch $high_switch] y [list 56.1 56.05] {
+    set x [strip_x $d 1]
+    via1 $x $y
+    via2 $x $y
+    rect m3 [expr {$x - 0.15}] [expr {$plate_top - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+foreach d [list $low_switch $high_switch] y [list [pad_top $low_switch 0] [pad_bottom $high_switch 0]] side {1 -1} {
+    set x [gate_x $d 0]
+    rect m1 [expr {$x - 0.145}] [expr {min($y, $y + $side * 0.315) - 0.115}] [expr {$x + 0.145}] [expr {max($y, $y + $side * 0.315) + 0.115}]
+}
+set x [gate_x $low_switch 0]
+rect m1 [expr {$x - 0.115}] [expr {$gain_lo_y - 0.2}] [expr {$x + 0.115}] [pad_bottom $low_switch 0]
+via1 $x $gain_lo_y
+rect m2 [gate_x $switch 0] [expr {$gain_lo_y - 0.18}] [expr {$x + 0.2}] [expr {$gain_lo_y + 0.18}]
+set x [gate_x $high_switch 0]
+via1 $x [pad_top $high_switch 0]
+rect m2 [expr {$x - 0.13}] [pad_top $high_switch 0] [expr {$x + 0.13}] $gain_hi_y
+set gain_hi_x 47.7
+rect m2 [gate_x $switch 1] [expr {$gain_hi_y - 0.18}] [expr {$gain_hi_x + 0.2}] [expr {$gain_hi_y + 0.18}]
+
+# OUT to the high-gain switch
+set x [strip_x $high_switch 0]
+set y [expr {[lindex $caps 2] + 2.745}]
+via1 $x 56.55
+rect m2 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] 56.55
+rect m2 [expr {[strip_x $switch 2] - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+
+# switch source and rings to VSS
+set x [dict get $low_switch left]
+rect m1 $x [expr {[dict get $low_switch y] - 0.115}] [strip_x $low_switch 0] [expr {[dict get $low_switch y] + 0.115}]
+foreach d [list $low_switch $high_switch] x [list [dict get $low_switch left] [dict get $high_switch right]] {
+    set y [dict get $d y]
     mcon $x $y
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.1}] [expr {$x + 0.115}] [expr {$vss_mid + 0.2}]
+    via1 $x $vss_mid
 }
-set x [gate_x $pair 2]
+rect m2 29.0 [lindex $vss_line 0] [expr {[dict get $high_switch right] + 0.3}] [lindex $vss_line 1]
+
+# gain_hi over the VDD rail
+via2 $gain_hi_x $gain_hi_y
+via3 $gain_hi_x $gain_hi_y
+rect m3 [expr {$gain_hi_x - 0.25}] [expr {$gain_hi_y - 0.3}] [expr {$gain_hi_x + 0.25}] [expr {$gain_hi_y + 0.3}]
+
+# y 61 to 91, x 2.5 to 47.5 is kept free of m1 and m2 for the reset's slow leakage path
+# and the start-up assist. only OUT, FB and gain_hi cross it, on m4
+
+# replica and unit mirrors, 1/8 fingers on their own diffusion. two arrays with a tap ring
+# between them, because one array left its middle rows 17 um from a tap and latch-up asks
+# for 15 um
+set mirror_low_y 102.69
+set mirror_high_y 124.67
+set mirrors {}
+foreach name {xmpzml xmpzmh} y [list $mirror_low_y $mirror_high_y] {
+    lappend mirrors [device $name sky130_fd_pr__nfet_01v8 $middle $y 1 8 5 10 {doverlap 0 viagate 25 viagl 100 viagr 100}]
+}
+
+# finger kinds by active row and column, point-symmetric about the middle
+proc mirror_kind {r c} {
+    if {$r == 8} { return [lindex {- m1 o1 m3} $c] }
+    if {$r == 9} { return [lindex {- o3 o2 m2} $c] }
+    if {$r >= 10} { return [mirror_kind [expr {17 - $r}] [expr {4 - $c}]] }
+    if {$r == 1 && $c == 1} { return dummy }
+    return [expr {($r + $c) % 2 ? "o" : "m"}]
+}
+
+# column positions
+set pz_x 4.5
+set pz_mirror_x 5.5
+set vref_x 6.5
+set pz_tail_x 10.75
+set unit_x {11.96 36.8 27.0}
+set umir_x {13.0 43.5 36.0}
+set fb_top_x 45.5
+set vdd_x 25.9
+
+# mirror rows. unit 3's output device takes its top pad, clear of unit 2's gate line
+foreach array $mirrors half {0 1} {
+    set left [dict get $array left]
+    set right [dict get $array right]
+    for {set r 0} {$r < 10} {incr r} {
+        set y [row_y $array $r]
+        set row [expr {$r + 8 * $half}]
+        tap $left [expr {$y - 0.25}] VSS
+        tap $right [expr {$y - 0.25}] VSS
+        drop [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}] [expr {$y - 0.25}] VSS
+        for {set c 0} {$c < 5} {incr c} {
+            set kind dummy
+            if {$r > 0 && $r < 9 && $c > 0 && $c < 4} { set kind [mirror_kind $row $c] }
+            set source [left_x $array $c]
+            set drain [right_x $array $c]
+            set gate [gate_x $array $c]
+            set low [expr {$y - 0.775}]
+            set high [expr {$y + 0.775}]
+            tap $source [expr {$y - 0.25}] VSS
+            switch -glob $kind {
+                dummy {
+                    tap $drain [expr {$y - 0.25}] VSS
+                    tie_gate $array $c $y $low
+                }
+                m {
+                    rect m1 [expr {$drain - 0.115}] [expr {$low - 0.13}] [expr {$drain + 0.115}] $y
+                    tap $drain $low pz_mirror
+                    tap $gate $low pz_mirror
+                }
+                o {
+                    tap $drain [expr {$y + 0.25}] PZ
+                    tap $gate $low pz_mirror
+                }
+                m? {
+                    set unit [string index $kind 1]
+                    rect m1 [expr {$drain - 0.115}] [expr {$low - 0.13}] [expr {$drain + 0.115}] $y
+                    tap $drain $low umir$unit
+                    tap $gate $low umir$unit
+                }
+                o3 {
+                    tap $drain [expr {$y + 0.25}] FB
+                    tap $gate $high umir3
+                }
+                o? {
+                    tap $drain [expr {$y + 0.25}] FB
+                    tap $gate $low umir[string index $kind 1]
+                }
+            }
+        }
+        if {$r > 0 && $r < 9} {
+            if {$row == 8 || $row == 9} {
+                drop $fb_top_x [expr {$y + 0.25}] FB
+                via3 $fb_top_x [expr {$y + 0.25}]
+            } else {
+                drop $pz_x [expr {$y + 0.25}] PZ
+                drop $pz_mirror_x [expr {$y - 0.775}] pz_mirror
+            }
+        }
+    }
+}
+set row8 [row_y [lindex $mirrors 0] 8]
+set row9 [row_y [lindex $mirrors 1] 1]
+drop [lindex $umir_x 0] [expr {$row8 - 0.775}] umir1
+drop [lindex $umir_x 2] [expr {$row8 - 0.775}] umir3
+drop [lindex $umir_x 2] [expr {$row9 + 0.775}] umir3
+drop [lindex $umir_x 1] [expr {$row9 - 0.775}] umir2
+rect m3 [expr {$fb_top_x - 0.15}] [expr {$row8 + 0.1}] [expr {$fb_top_x + 0.15}] [expr {$row9 + 0.4}]
+draw_tracks
+
+# replica and unit pairs in one n-well on VDD, 2/4 fingers each on its own diffusion, so
+# that a unit's finger sees what a replica finger sees. dummies on VDD round the border and
+# in two spare corners
+set pair_y 151.46
+set pair [device xmpzab sky130_fd_pr__pfet_01v8_lvt $middle $pair_y 2 4 9 9 {doverlap 0 viagate 50 viagl 100 viagr 100}]
+proc pair_kind {r c} {
+    if {$r == 0 || $r == 8 || $c == 0 || $c == 8} { return dummy }
+    if {$r == 4} { return [lindex {- a1 b1 b3 f a3 b2 a2} $c] }
+    if {($r == 1 && $c == 1) || ($r == 7 && $c == 7)} { return dummy }
+    return [expr {($r + $c) % 2 ? "b" : "a"}]
+}
+
+# odd rows take a on their bottom pads and b on their top pads, even rows the other way,
+# so that each gap between rows carries only OUT or only VREF_PRE. the sources lie beside
+# OUT, FB and PZ beside VREF_PRE
+set pair_left [dict get $pair left]
+set pair_right [dict get $pair right]
+for {set r 0} {$r < 9} {incr r} {
+    set y [row_y $pair $r]
+    set flip [expr {$r % 2 == 0}]
+    set a_pad [expr {$flip ? [pad_top $pair $r] : [pad_bottom $pair $r]}]
+    set b_pad [expr {$flip ? [pad_bottom $pair $r] : [pad_top $pair $r]}]
+    set a_track [expr {$flip ? $y + 0.65 : $y - 0.65}]
+    set b_track [expr {$flip ? $y - 0.65 : $y + 0.65}]
+    set border [expr {$r == 0 || $r == 8}]
+    if {$border} {
+        tap $pair_left $y VDD
+        tap $pair_right $y VDD
+    } else {
+        set west [right_x $pair [expr {[pair_kind $r 1] eq "dummy" ? 1 : 0}]]
+        set east [left_x $pair [expr {[pair_kind $r 7] eq "dummy" ? 7 : 8}]]
+        rect m1 $pair_left [expr {$y - 0.115}] [expr {$west + 0.115}] [expr {$y + 0.115}]
+        rect m1 [expr {$east - 0.115}] [expr {$y - 0.115}] $pair_right [expr {$y + 0.115}]
+    }
+    for {set c 0} {$c < 9} {incr c} {
+        set kind [pair_kind $r $c]
+        set source [left_x $pair $c]
+        set drain [right_x $pair $c]
+        set gate [gate_x $pair $c]
+        switch -glob $kind {
+            dummy {
+                if {$border} {
+                    tap $source $y VDD
+                    tap $drain $y VDD
+                }
+                tie_gate $pair $c $y [pad_bottom $pair $r]
+            }
+            f {
+                tap $source $y VDD
+                tap $drain $y VDD
+                tie_gate $pair $c $y [pad_bottom $pair $r]
+            }
+            a {
+                tap $source $a_track pz_tail
+                tap $drain $y pz_mirror
+                tap $gate $a_pad OUT
+            }
+            b {
+                tap $source $a_track pz_tail
+                tap $drain $b_track PZ
+                tap $gate $b_pad VREF_PRE
+            }
+            a? {
+                set unit [string index $kind 1]
+                tap $source $a_track unit$unit
+                tap $drain $y umir$unit
+                tap $gate $a_pad OUT
+            }
+            b? {
+                tap $source $a_track unit[string index $kind 1]
+                tap $drain $b_track FB
+                tap $gate $b_pad VREF_PRE
+            }
+        }
+    }
+    if {!$border} {
+        drop $vref_x $b_pad VREF_PRE
+        drop $out_x $a_pad OUT
+        if {$r != 4} {
+            drop $pz_x $b_track PZ
+            drop $pz_mirror_x $y pz_mirror
+            drop $pz_tail_x $a_track pz_tail
+        }
+    }
+}
+set row4 [row_y $pair 4]
+foreach unit {1 2 3} {
+    drop [lindex $unit_x [expr {$unit - 1}]] [expr {$row4 + 0.65}] unit$unit
+    drop [lindex $umir_x [expr {$unit - 1}]] $row4 umir$unit
+}
+drop $fb_top_x [expr {$row4 - 0.65}] FB
+via3 $fb_top_x [expr {$row4 - 0.65}]
+drop $vdd_x $row4 VDD
+drop $vdd_x [row_y $pair 8] VDD
+draw_tracks
+column $vdd_x $row4 [row_y $pair 8]
+
+# pair ring to VDD
+via1 $pair_right $pair_y 0.26 2.0
+rect m2 $pair_right [expr {$pair_y - 1.0}] [lindex $vdd_rail 1] [expr {$pair_y + 1.0}]
+via2_fill [expr {[lindex $vdd_rail 0] + 0.1}] [expr {$pair_y - 0.95}] [expr {[lindex $vdd_rail 1] - 0.1}] [expr {$pair_y + 0.95}]
+
+# columns between the pair and the mirrors
+set last [row_y $pair 7]
+column $pz_x [expr {[row_y [lindex $mirrors 0] 1] + 0.25}] [expr {$last + 0.65}]
+column $pz_mirror_x [expr {[row_y [lindex $mirrors 0] 1] - 0.775}] $last
+column $vref_x [expr {[pad_top $pair 1]}] [expr {[pad_top $pair 7]}]
+tag VREF_PRE metal3 $vref_x $pair_y
+tag PZ metal3 $pz_x [expr {($mirror_high_y + $pair_y) / 2.0}]
+column $out_x [pad_bottom $pair 1] [pad_bottom $pair 7]
+column [lindex $umir_x 0] [expr {$row8 - 0.775}] $row4 0.3
+column [lindex $umir_x 1] [expr {$row9 - 0.775}] $row4 0.3
+column [lindex $umir_x 2] [expr {$row8 - 0.775}] $row4 0.3
+rect m3 [expr {$fb_top_x - 0.3}] [expr {$row4 - 0.95}] [expr {$fb_top_x + 0.3}] [expr {$row4 - 0.35}]
+
+# OUT and FB risers. FB crosses to the right in the reserved band, away from OUT
 set y [pad_bottom $pair 1]
-via1 $x $y
-rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {[row_y $pair 1] - 1.2}]
-set x [gate_x $pair 0]
-set y [pad_top $pair 2]
-via1 $x $y
-rect m2 [expr {$x - 0.13}] [expr {[row_y $pair 3] - 1.2}] [expr {$x + 0.13}] $y
+rect m4 [expr {$out_x - 0.3}] [expr {[lindex $caps 0] - 2.4}] [expr {$out_x + 0.3}] [expr {$y + 0.3}]
+via3 $out_x $y
+set y 62.0
+rect m4 [expr {$fb_x - 0.4}] $fb_low [expr {$fb_x + 0.4}] [expr {$y + 0.4}]
+rect m4 [expr {$fb_x - 0.4}] [expr {$y - 0.4}] [expr {$fb_top_x + 0.4}] [expr {$y + 0.4}]
+rect m4 [expr {$fb_top_x - 0.4}] [expr {$y - 0.4}] [expr {$fb_top_x + 0.4}] [expr {$row4 - 0.35}]
+tag FB metal4 $fb_x [expr {($fb_low + $fb_high) / 2.0}]
+tag OUT metal4 $out_x [expr {$row2_y + 11.3}]
 
-# reset mirror, turned a quarter so that its two long fingers stand beside the pair:
-# gf_mirror strip on top, VSS in the middle, FB below
-set gf_mirror [device xmgfm sky130_fd_pr__nfet_01v8 $mirror_x $row3_y 2 8 2 1 {viagate 25} 90]
-set m_strip_y [expr {$row3_y + 8.29}]
-set fb_strip_y [expr {$row3_y - 8.29}]
-set pad_x [expr {$mirror_x - 1.275}]
-rect m1 [expr {$pad_x - 0.115}] [expr {$row3_y - 4.145 - 1.0}] [expr {$pad_x + 0.115}] [expr {$m_strip_y + 0.25}]
-rect m1 [expr {$pad_x - 0.115}] [expr {$m_strip_y - 0.115}] [expr {$mirror_x - 0.9}] [expr {$m_strip_y + 0.115}]
-via1 $pad_x [expr {$m_strip_y + 0.1}]
-rect m2 [expr {$m_column - 0.3}] [expr {$m_strip_y - 0.08}] [expr {$pad_x + 0.13}] [expr {$m_strip_y + 0.28}]
-via2 $m_column [expr {$m_strip_y + 0.1}]
-rect m3 [expr {$m_column - 0.3}] [expr {[row_y $pair 1] + 0.3}] [expr {$m_column + 0.3}] [expr {$m_strip_y + 0.4}]
-via1 $mirror_x $fb_strip_y 0.6 0.26
-rect m2 [expr {$fb_column - 0.3}] [expr {$fb_strip_y - 0.18}] [expr {$mirror_x + 0.3}] [expr {$fb_strip_y + 0.18}]
-via2 $fb_column $fb_strip_y
-rect m3 [expr {$fb_column - 0.3}] [expr {$fb_strip_y - 0.3}] [expr {$fb_column + 0.3}] [expr {[row_y $pair 3] + 1.4}]
-set x [expr {$mirror_x + 1.785}]
-rect m1 [expr {$mirror_x + 0.9}] [expr {$row3_y - 0.115}] $x [expr {$row3_y + 0.115}]
-mcon $x $row3_y
-set y [expr {$row3_y - 8.86}]
-mcon $mirror_x $y
-rect m1 [expr {$mirror_x - 0.115}] [expr {$vss_mid - 0.2}] [expr {$mirror_x + 0.115}] $y
-via1 $mirror_x $vss_mid
-rect m2 29.0 [lindex $vss_line 0] [expr {$mirror_x + 0.3}] [lindex $vss_line 1]
+# tail block: the reference diode and every tail stack in one array of ten 1/2 fingers a
+# row, two stacks a row from a middle VDD strip, each with its 1/0.5 switch at the row's
+# end. rows 0 and 13 hold the diode, rows 1 to 5 and 8 to 12 the replica, rows 6 and 7 the
+# units and a dummy stack, units 1 and 2 diagonal about the centre
+set tail_y 184.11
+set tail [device xmtail sky130_fd_pr__pfet_01v8 $middle $tail_y 1 2 10 14 {guard 0 viagate 50}]
+set switch_side [expr {12.985 - 0.4}]
+set switches {}
+foreach name {xmswl xmswr} side {-1 1} {
+    lappend switches [device $name sky130_fd_pr__pfet_01v8 [expr {$middle + $side * $switch_side}] $tail_y 1 0.5 1 12 {guard 0}]
+}
+lassign $switches switch_left switch_right
+set tail_left [expr {[dict get $switch_left x] - 0.54 - 0.425}]
+set tail_right [expr {[dict get $switch_right x] + 0.54 + 0.425}]
+set ring_low [expr {[row_y $tail 0] - 1.33}]
+set ring_high [expr {[row_y $tail 13] + 1.33}]
+box values [u $tail_left] [u $ring_low] [u $tail_right] [u $ring_high]
+sky130::nwell_draw
+foreach y [list $ring_low $ring_high] {
+    rect m1 [expr {$tail_left + 0.3}] [expr {$y - 0.115}] [expr {$tail_right - 0.3}] [expr {$y + 0.115}]
+    box values [u [expr {$tail_left + 0.6}]] [u [expr {$y - 0.085}]] [u [expr {$tail_right - 0.6}]] [u [expr {$y + 0.085}]]
+    sky130::mcon_draw
+}
 
-# channel above the reset pair: VDD and VREF_PRE lines
-set channel_vdd [expr {$row3_y + 9.5}]
-set channel_vref [expr {$row3_y + 10.7}]
-set row4_y [expr {$row3_y + 28.75}]
+# strip nets, stack nodes counted outwards
+set stack_rows {1 2 3 4 5 8 9 10 11 12}
+proc tail_net {r k} {
+    global stack_rows
+    if {$r == 0} { return [lindex {VDD IB_GF VDD IB_GF IB_GF VDD IB_GF VDD IB_GF VDD IB_GF} $k] }
+    if {$r == 13} { return [tail_net 0 [expr {10 - $k}]] }
+    if {$k == 5} { return VDD }
+    set side [expr {$k < 5 ? "left" : "right"}]
+    set node [expr {$k < 5 ? 5 - $k : $k - 5}]
+    set owner replica
+    if {$r == 6} { set owner [expr {$side eq "left" ? 1 : 3}] }
+    if {$r == 7} { set owner [expr {$side eq "left" ? "dummy" : 2}] }
+    if {$owner eq "replica"} { return ps$node }
+    if {$owner eq "dummy"} { return VDD }
+    return u${owner}s$node
+}
 
-# reference diode and tail stacks in one array of 15 rows of five 1/2 fingers: the diode
-# in the two rows at either end, the replica's ten stacks between them, and the reset's
-# own stack in the middle row, so that the ratios that set the cancellation share one
-# centroid. the middle row runs the other way (tail on the left), and the replica's inner
-# nodes jump over it on m2
-set array [device xmgfarr sky130_fd_pr__pfet_01v8 8.56 $row4_y 1 2 5 15 {viagate 50 viagl 100 viagr 100}]
-set reset_row 7
-set diode_rows {0 1 13 14}
-set ends {0 14}
-set array_left [dict get $array left]
-set array_right [dict get $array right]
-
-# gate columns; the end rows' last finger is a dummy whose gate goes to VDD
+# IB_GF gate columns, broken at the dummy stack
+set dummy_row 7
+for {set i 0} {$i < 10} {incr i} {
+    set x [gate_x $tail $i]
+    set spans [list [list [pad_bottom $tail 0] [pad_top $tail 13]]]
+    if {$i < 5} {
+        set spans [list [list [pad_bottom $tail 0] [pad_top $tail [expr {$dummy_row - 1}]]] \
+            [list [pad_bottom $tail [expr {$dummy_row + 1}]] [pad_top $tail 13]]]
+    }
+    foreach span $spans {
+        lassign $span from to
+        rect m1 [expr {$x - 0.115}] [expr {$from - 0.115}] [expr {$x + 0.115}] [expr {$to + 0.115}]
+    }
+}
+set y [row_y $tail $dummy_row]
+rect m1 [strip_x $tail 0] [expr {$y - 0.115}] [strip_x $tail 5] [expr {$y + 0.115}]
 for {set i 0} {$i < 5} {incr i} {
-    set x [gate_x $array $i]
-    set from [pad_bottom $array 0]
-    set to [pad_top $array 14]
-    if {$i == 4} {
-        set from [pad_bottom $array 1]
-        set to [pad_top $array 13]
-    }
-    rect m1 [expr {$x - 0.115}] [expr {$from - 0.115}] [expr {$x + 0.115}] [expr {$to + 0.115}]
-}
-set x [gate_x $array 4]
-rect m1 [expr {$x - 0.115}] [dict get $array bottom] [expr {$x + 0.115}] [pad_bottom $array 0]
-rect m1 [expr {$x - 0.115}] [pad_top $array 14] [expr {$x + 0.115}] [dict get $array top]
-mcon $x [dict get $array bottom]
-mcon $x [dict get $array top]
-
-# strip nets of each row
-proc array_net {r k} {
-    global reset_row diode_rows ends
-    if {$r == $reset_row} { return [lindex {tail gf_stack gf_stack gf_stack gf_stack VDD} $k] }
-    if {$r in $diode_rows} {
-        if {$k == 5 && $r in $ends} { return VDD }
-        return [expr {$k % 2 ? "IB_GF" : "VDD"}]
-    }
-    return [lindex {VDD pz_stack1 pz_stack2 pz_stack3 pz_stack4 pz_tail} $k]
+    set x [gate_x $tail $i]
+    rect m1 [expr {$x - 0.115}] [expr {[pad_bottom $tail $dummy_row] - 0.115}] [expr {$x + 0.115}] $y
 }
 
-# VDD strips onto the ring at the ends of each row; the other strips join the same net in
-# the row above with m1, and the replica's jump the middle row on m2
-for {set r 0} {$r < 15} {incr r} {
-    set y [row_y $array $r]
-    foreach k {0 5} x [list $array_left $array_right] {
-        if {[array_net $r $k] eq "VDD"} {
-            rect m1 [expr {min($x, [strip_x $array $k])}] [expr {$y - 0.115}] [expr {max($x, [strip_x $array $k])}] [expr {$y + 0.115}]
-        }
-    }
-    for {set k 0} {$k <= 5} {incr k} {
-        set net [array_net $r $k]
-        set x [strip_x $array $k]
-        if {$r < 14 && $net eq [array_net [expr {$r + 1}] $k] && $net ne "gf_stack"} {
-            rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [row_y $array [expr {$r + 1}]]
+# strip joins, over rows 6 and 7 on m2
+for {set r 0} {$r < 14} {incr r} {
+    for {set k 0} {$k <= 10} {incr k} {
+        set net [tail_net $r $k]
+        set x [strip_x $tail $k]
+        if {$r < 13 && $net eq [tail_net [expr {$r + 1}] $k]} {
+            rect m1 [expr {$x - 0.115}] [row_y $tail $r] [expr {$x + 0.115}] [row_y $tail [expr {$r + 1}]]
         }
     }
 }
-set below [row_y $array [expr {$reset_row - 1}]]
-set above [row_y $array [expr {$reset_row + 1}]]
-for {set k 1} {$k <= 5} {incr k} {
-    set x [strip_x $array $k]
+set below [row_y $tail 5]
+set above [row_y $tail 8]
+foreach k {0 1 2 3 4 6 7 8 9 10} {
+    set x [strip_x $tail $k]
     via1 $x [expr {$below + 0.12}]
     via1 $x [expr {$above - 0.12}]
     rect m2 [expr {$x - 0.13}] [expr {$below + 0.12}] [expr {$x + 0.13}] [expr {$above - 0.12}]
 }
 
-# VDD strips of the diode rows onto the ring below and above
-foreach k {2 4} {
-    set x [strip_x $array $k]
-    rect m1 [expr {$x - 0.115}] [dict get $array bottom] [expr {$x + 0.115}] [row_y $array 0]
-    rect m1 [expr {$x - 0.115}] [row_y $array 14] [expr {$x + 0.115}] [dict get $array top]
-    mcon $x [dict get $array bottom]
-    mcon $x [dict get $array top]
+# replica halves joined on m3
+foreach node {1 2 3 4 5} r {1 2 3 4 10} {
+    set y [row_y $tail $r]
+    set x1 [strip_x $tail [expr {5 - $node}]]
+    set x2 [strip_x $tail [expr {5 + $node}]]
+    foreach x [list $x1 $x2] {
+        via1 $x $y
+        via2 $x $y
+    }
+    rect m3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
 }
 
-# IB_GF: the diode's drains and every gate column, on m2 across rows 1 and 13
-foreach r {1 13} {
-    set y [row_y $array $r]
-    rect m2 [expr {[gate_x $array 0] - 0.13}] [expr {$y - 0.18}] [expr {[strip_x $array 5] + 0.13}] [expr {$y + 0.18}]
-    foreach k {1 3 5} { via1 [strip_x $array $k] $y }
-    for {set i 0} {$i < 5} {incr i} { via1 [gate_x $array $i] $y }
-}
-tag IB_GF metal2 [gate_x $array 2] [row_y $array 1]
-
-# tail: the reset row's left strip, over the ring and down to the reset pair's ring
-set y [row_y $array $reset_row]
-set tail_x 2.3
-via1 [strip_x $array 0] $y
-rect m2 [expr {$tail_x - 0.2}] [expr {$y - 0.18}] [expr {[strip_x $array 0] + 0.13}] [expr {$y + 0.18}]
-set pair_ring_y [expr {[dict get $pair top] - 1.0}]
-rect m2 [expr {$tail_x - 0.2}] $pair_ring_y [expr {$tail_x + 0.2}] [expr {$y + 0.18}]
-via1 [dict get $pair left] $pair_ring_y
-
-# VDD: the ring below the array down to the channel line
-set x [gate_x $array 2]
-set y [dict get $array bottom]
-rect m1 [expr {$x - 0.3}] [expr {$y - 0.7}] [expr {$x + 0.3}] $y
-mcon $x $y
-via1 $x [expr {$y - 0.4}]
-rect m2 [expr {$x - 0.13}] [expr {$channel_vdd - 0.3}] [expr {$x + 0.13}] [expr {$y - 0.4}]
-rect m2 $x [expr {$channel_vdd - 0.3}] [lindex $vdd_rail 1] [expr {$channel_vdd + 0.3}]
-via2_fill [expr {[lindex $vdd_rail 0] + 0.1}] [expr {$channel_vdd - 0.25}] [expr {[lindex $vdd_rail 1] - 0.1}] [expr {$channel_vdd + 0.25}]
-
-# replica pair: five rows of D a a b b D and D b b a a D in turn, in its own well on pz_tail
-set replica [device xmpzab sky130_fd_pr__pfet_01v8_lvt 30.1 $row4_y 4 4 6 5 {viagate 25 viagl 100 viagr 100}]
-set out_column 16.3
-set pz_mirror_column 41.9
-set pz_column 43.0
-set vref_column 44.1
-set replica_left [dict get $replica left]
-set replica_right [dict get $replica right]
-for {set r 0} {$r < 5} {incr r} {
-    set y [row_y $replica $r]
-    set flip [expr {$r % 2}]
-    set drains [expr {$flip ? {PZ pz_mirror} : {pz_mirror PZ}}]
-
-    # pz_tail on the lower track, pz_mirror in the middle, PZ on the upper
-    rect m2 $replica_left [expr {$y - 1.9}] $replica_right [expr {$y - 0.7}]
-    foreach x [list $replica_left $replica_right] { via1 $x [expr {$y - 1.3}] 0.26 1.0 }
-    foreach k {0 1 3 5 6} { via1 [strip_x $replica $k] [expr {$y - 1.3}] 0.26 1.0 }
-    foreach k {2 4} net $drains {
-        set x [strip_x $replica $k]
-        if {$net eq "pz_mirror"} {
-            via1 $x [expr {$y + 0.1}] 0.26 0.9
-            rect m2 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$pz_mirror_column + 0.3}] [expr {$y + 0.65}]
-            via2 $pz_mirror_column [expr {$y + 0.1}] 0.5 0.9
+# diode rows
+foreach r {0 13} ring [list $ring_low $ring_high] {
+    set y [row_y $tail $r]
+    for {set k 0} {$k <= 10} {incr k} {
+        set x [strip_x $tail $k]
+        if {[tail_net $r $k] eq "VDD"} {
+            rect m1 [expr {$x - 0.115}] [expr {min($y, $ring)}] [expr {$x + 0.115}] [expr {max($y, $ring)}]
         } else {
-            via1 $x [expr {$y + 1.4}] 0.26 0.8
-            rect m2 [expr {$x - 0.13}] [expr {$y + 0.9}] [expr {$pz_column + 0.3}] [expr {$y + 1.9}]
-            via2 $pz_column [expr {$y + 1.4}] 0.5 0.8
-            rect m3 [expr {$pz_column - 0.3}] [expr {$y + 1.0}] [expr {$pz_column + 0.3}] [expr {$y + 1.8}]
-            via3 $pz_column [expr {$y + 1.4}] 0.4 0.6
+            via1 $x $y
         }
     }
-
-    # gates: a on the bottom pads to OUT on the left, b on the top pads to VREF_PRE on the right
-    set a [expr {$flip ? {3 4} : {1 2}}]
-    set b [expr {$flip ? {1 2} : {3 4}}]
-    set pad [pad_bottom $replica $r]
-    set x1 [gate_x $replica [lindex $a 0]]
-    set x2 [gate_x $replica [lindex $a 1]]
-    rect m1 $x1 [expr {$pad - 0.115}] $x2 [expr {$pad + 0.115}]
-    set x [expr {($x1 + $x2) / 2.0}]
-    via1 $x $pad
-    rect m2 [expr {$out_column - 0.3}] [expr {$pad - 0.18}] [expr {$x + 0.13}] [expr {$pad + 0.18}]
-    via2 $out_column $pad
-    set pad [pad_top $replica $r]
-    set x1 [gate_x $replica [lindex $b 0]]
-    set x2 [gate_x $replica [lindex $b 1]]
-    rect m1 $x1 [expr {$pad - 0.115}] $x2 [expr {$pad + 0.115}]
-    set x [expr {($x1 + $x2) / 2.0}]
-    via1 $x $pad
-    rect m2 [expr {$x - 0.13}] [expr {$pad - 0.18}] [expr {$vref_column + 0.3}] [expr {$pad + 0.18}]
-    via2 $vref_column $pad
-
-    # dummies onto the outer tail strips
-    set pad [pad_bottom $replica $r]
-    foreach i {0 5} k {1 6} {
-        set x [gate_x $replica $i]
-        set strip [strip_x $replica $k]
-        rect m1 [expr {min($x, $strip) - 0.115}] [expr {$pad - 0.115}] [expr {max($x, $strip) + 0.115}] [expr {$pad + 0.115}]
-        rect m1 [expr {$strip - 0.115}] [expr {$pad - 0.115}] [expr {$strip + 0.115}] [strip_bottom $replica $r]
-    }
+    for {set i 0} {$i < 10} {incr i} { via1 [gate_x $tail $i] $y }
+    rect m2 [expr {[strip_x $tail 0] - 0.13}] [expr {$y - 0.18}] [expr {[strip_x $tail 10] + 0.13}] [expr {$y + 0.18}]
 }
-set high [pad_top $replica 4]
-rect m3 [expr {$out_column - 0.3}] [expr {$channel_vref + 0.6}] [expr {$out_column + 0.3}] [expr {[pad_bottom $replica 4] + 0.3}]
-rect m3 [expr {$vref_column - 0.3}] [expr {$channel_vref - 0.3}] [expr {$vref_column + 0.3}] [expr {$high + 0.3}]
-tag VREF_PRE metal3 $vref_column $row4_y
+tag IB_GF metal2 $middle [row_y $tail 0]
 
-# pz_tail from the array's replica stacks across to the pair's ring
-set y [expr {$row4_y - 1.3}]
-rect m2 [strip_x $array 5] [expr {$y - 0.18}] [expr {$replica_left + 0.13}] [expr {$y + 0.18}]
-
-# VREF_PRE from the reset pair to the replica
-rect m3 [expr {$vref_x - 0.3}] [pad_top $pair 3] [expr {$vref_x + 0.3}] [expr {$channel_vref + 0.3}]
-via2 $vref_x $channel_vref
-rect m2 [expr {$vref_x - 0.3}] [expr {$channel_vref - 0.3}] [expr {$vref_column + 0.3}] [expr {$channel_vref + 0.3}]
-via2 $vref_column $channel_vref
-
-# left of the replica mirror (x 2 to 31, the mirror's height) is left free for the reset's
-# bias, its slow leakage path with the filter capacitor, the clamp and the start-up assist
-
-# replica mirror, turned a quarter: five columns of D m m o o D and D o o m m D in turn.
-# in each column, m2 lines run along it: pz_mirror over the gate pads, VSS and PZ beside it
-set row5_y [expr {$row4_y + 41.95}]
-set mirror5_x 39.7
-set mirror [device xmpzmo sky130_fd_pr__nfet_01v8 $mirror5_x $row5_y 2 8 6 5 {viagate 25 viagl 100 viagr 100} 90]
-set mirror_top [expr {$row5_y + 25.44}]
-set mirror_bottom [expr {$row5_y - 25.44}]
-set pz_bar [expr {$mirror_bottom - 1.1}]
-set pz_mirror_bar [expr {$mirror_bottom - 2.2}]
-set top_line [expr {$mirror_top + 0.9}]
-proc mirror_strip_y {k} { global row5_y; expr {$row5_y + (3 - $k) * 8.29} }
-proc mirror_gate_y {i} { global row5_y; expr {$row5_y - ($i - 2.5) * 8.29} }
-for {set r 0} {$r < 5} {incr r} {
-    set x [expr {$mirror5_x + ($r - 2) * 3.09}]
-    set drains [expr {$r % 2 ? {PZ pz_mirror} : {pz_mirror PZ}}]
-    set pm [expr {$x - 1.275}]
-    set vss [expr {$x - 0.2}]
-    set pz [expr {$x + 0.4}]
-
-    # gates along the bottom pad line
-    rect m1 [expr {$pm - 0.115}] [expr {[mirror_gate_y 4] - 1.04}] [expr {$pm + 0.115}] [expr {[mirror_gate_y 1] + 1.04}]
-    foreach i {1 2 3 4} { via1 $pm [mirror_gate_y $i] }
-    rect m2 [expr {$pm - 0.175}] [expr {$pz_mirror_bar - 0.3}] [expr {$pm + 0.175}] [expr {[mirror_gate_y 1] + 0.2}]
-    via2 $pm $pz_mirror_bar
-
-    # strips
-    rect m2 [expr {$vss - 0.15}] [expr {$mirror_bottom - 0.2}] [expr {$vss + 0.15}] [expr {$top_line + 0.3}]
-    foreach y [list $mirror_bottom $mirror_top] { via1 $vss $y }
-    foreach k {0 1 3 5 6} { via1 $vss [mirror_strip_y $k] }
-    foreach k {2 4} net $drains {
-        set y [mirror_strip_y $k]
-        if {$net eq "pz_mirror"} {
-            via1 [expr {$x - 0.8}] $y
-            rect m2 [expr {$pm - 0.175}] [expr {$y - 0.18}] [expr {$x - 0.67}] [expr {$y + 0.18}]
-        } else {
-            via1 $pz $y
+# tail switches, pz_tail outside the ring
+set bus_left [expr {$tail_left - 0.7}]
+set bus_right [expr {$tail_right + 0.7}]
+foreach d $switches side {left right} bus [list $bus_left $bus_right] {
+    set outer [expr {$side eq "left" ? [strip_x $d 0] : [strip_x $d 1]}]
+    set inner [expr {$side eq "left" ? [strip_x $d 1] : [strip_x $d 0]}]
+    set end [expr {$side eq "left" ? 0 : 10}]
+    for {set s 0} {$s < 12} {incr s} {
+        set r [expr {$s + 1}]
+        set y [row_y $d $s]
+        set net [tail_net $r $end]
+        if {$net eq "VDD"} {
+            rect m1 [expr {min($inner, $outer) - 0.115}] [expr {$y - 0.115}] [expr {max($inner, $outer) + 0.115}] [expr {$y + 0.115}]
+            continue
+        }
+        rect m1 [expr {min($inner, [strip_x $tail $end]) - 0.115}] [expr {$y - 0.115}] [expr {max($inner, [strip_x $tail $end]) + 0.115}] [expr {$y + 0.115}]
+        if {[string match ps* $net]} {
+            rect m1 [expr {min($outer, $bus) - 0.115}] [expr {$y - 0.115}] [expr {max($outer, $bus) + 0.115}] [expr {$y + 0.115}]
+            via1 $bus $y
         }
     }
-    rect m2 [expr {$pz - 0.15}] [expr {$pz_bar - 0.3}] [expr {$pz + 0.15}] [expr {[mirror_strip_y 2] + 0.18}]
-    via2 $pz $pz_bar
-
-    # dummies onto the next VSS strip, through their top pads
-    foreach i {0 5} k {1 5} {
-        set pad [mirror_gate_y $i]
-        set y [mirror_strip_y $k]
-        rect m1 [expr {$x + 1.16}] [expr {min($pad, $y) - 0.115}] [expr {$x + 1.39}] [expr {max($pad, $y) + 0.115}]
-        rect m1 [expr {$x + 0.85}] [expr {$y - 0.115}] [expr {$x + 1.39}] [expr {$y + 0.115}]
-    }
+    set from [row_y $d 0]
+    rect m2 [expr {$bus - 0.2}] [expr {$from - 0.13}] [expr {$bus + 0.2}] [expr {[row_y $d 11] + 0.13}]
 }
-set west [expr {$mirror5_x - 2 * 3.09 - 1.6}]
-set east [expr {$mirror5_x + 2 * 3.09 + 0.7}]
-rect m3 $west [expr {$pz_bar - 0.3}] $east [expr {$pz_bar + 0.3}]
-rect m3 $west [expr {$pz_mirror_bar - 0.3}] $east [expr {$pz_mirror_bar + 0.3}]
-tag PZ metal3 $east $pz_bar
 
-# pz_mirror and PZ up from the replica pair to their bars
-rect m3 [expr {$pz_mirror_column - 0.3}] [expr {[row_y $replica 0] - 0.4}] [expr {$pz_mirror_column + 0.3}] $pz_mirror_bar
-rect m4 [expr {$pz_column - 0.3}] [expr {[row_y $replica 0] + 1.0}] [expr {$pz_column + 0.3}] [expr {$pz_bar + 0.3}]
-via3 $pz_column $pz_bar 0.4 0.4
+# switch gate columns
+set gain_hi_row 6
+set x [gate_x $switch_left 0]
+rect m1 [expr {$x - 0.115}] [expr {[pad_bottom $switch_left 0] - 0.115}] [expr {$x + 0.115}] [expr {[pad_top $switch_left 11] + 0.115}]
+set x [gate_x $switch_right 0]
+set s [expr {$gain_hi_row - 1}]
+rect m1 [expr {$x - 0.115}] [expr {[pad_bottom $switch_right 0] - 0.115}] [expr {$x + 0.115}] [expr {[pad_top $switch_right [expr {$s - 1}]] + 0.115}]
+rect m1 [expr {$x - 0.115}] [expr {[pad_bottom $switch_right [expr {$s + 1}]] - 0.115}] [expr {$x + 0.115}] [expr {[pad_top $switch_right 11] + 0.115}]
 
-# VSS along the top, back to the rail
-rect m2 [lindex $vss_rail 0] [expr {$top_line - 0.3}] [expr {$mirror5_x + 2 * 3.09}] [expr {$top_line + 0.3}]
+# unit outputs
+set y [row_y $switch_left 5]
+set x [expr {[strip_x $switch_left 0] - 0.06}]
+via1 $x $y
+via2 $x $y
+set unit1_top $y
+set y [row_y $switch_right 5]
+set x [expr {[strip_x $switch_right 1] + 0.06}]
+via1 $x $y
+via2 $x $y
+set unit3_top $y
+set unit3_x $x
+set y [row_y $switch_right 6]
+via1 $x $y
+rect m2 [expr {[lindex $unit_x 1] + 0.15}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
+via2 [expr {[lindex $unit_x 1] + 0.15}] $y
+set unit2_top $y
+
+# gain_hi to the third unit's switch
+set x [gate_x $switch_right 0]
+set y [pad_top $switch_right 5]
+via1 $x $y
+via2 $x $y
+rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$gain_hi_x + 0.15}] [expr {$y + 0.15}]
+via3 $gain_hi_x $y
+set x [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
+rect m4 [expr {$gain_hi_x - 0.3}] [expr {$gain_hi_y - 0.3}] [expr {$x + 0.3}] [expr {$gain_hi_y + 0.3}]
+rect m4 [expr {$x - 0.3}] [expr {$gain_hi_y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+rect m4 [expr {$gain_hi_x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+
+# switch gates to VSS, above the block and along the channel below it
+set top_line [expr {$ring_high + 0.9}]
+foreach d $switches {
+    set x [gate_x $d 0]
+    via1 $x [pad_top $d 11]
+    rect m2 [expr {$x - 0.13}] [pad_top $d 11] [expr {$x + 0.13}] [expr {$top_line + 0.3}]
+}
+rect m2 [lindex $vss_rail 0] [expr {$top_line - 0.3}] [expr {[gate_x $switch_right 0] + 0.13}] [expr {$top_line + 0.3}]
 via2_fill [expr {[lindex $vss_rail 0] + 0.1}] [expr {$top_line - 0.25}] [expr {[lindex $vss_rail 1] - 0.1}] [expr {$top_line + 0.25}]
+set channel_vss [expr {$ring_low - 0.9}]
+set channel_tail [expr {$ring_low - 1.7}]
+set x [gate_x $switch_right 0]
+via1 $x [pad_bottom $switch_right 0]
+rect m2 [expr {$x - 0.13}] [expr {$channel_vss - 0.3}] [expr {$x + 0.13}] [pad_bottom $switch_right 0]
+rect m2 [lindex $vss_rail 0] [expr {$channel_vss - 0.3}] [expr {$x + 0.13}] [expr {$channel_vss + 0.3}]
+via2_fill [expr {[lindex $vss_rail 0] + 0.1}] [expr {$channel_vss - 0.25}] [expr {[lindex $vss_rail 1] - 0.1}] [expr {$channel_vss + 0.25}]
 
-# FB riser from the capacitors to the reset pair's FB track
-set y [expr {[row_y $pair 0] + 0.85}]
-rect m4 [expr {$fb_x - 0.4}] $fb_low [expr {$fb_x + 0.4}] [expr {$y + 0.3}]
-via3 $fb_x $y
-via2 $fb_x $y
-rect m3 [expr {$fb_x - 0.3}] [expr {$y - 0.3}] [expr {$fb_x + 0.3}] [expr {$y + 0.3}]
-tag FB metal4 $fb_x [expr {($fb_low + $y) / 2.0}]
+# tail ring to VDD
+set x [expr {$middle + 5.0}]
+via1 $x $ring_high
+via2 $x $ring_high
+rect m3 [expr {$x - 0.15}] [expr {$ring_high - 0.15}] [lindex $vdd_rail 1] [expr {$ring_high + 0.15}]
 
-# OUT riser on the capacitors' bottom-plate strips, to the reset pair and on to the replica
-set x [expr {$cf_x - 3.095}]
-rect m4 [expr {$x - 0.24}] [expr {[lindex $caps 0] - 2.565}] [expr {$x + 0.24}] [expr {$channel_vref + 1.2}]
-via3 $x $row3_y
-rect m3 [gate_x $pair 1] [expr {$row3_y - 0.3}] [expr {$x + 0.3}] [expr {$row3_y + 0.3}]
-rect m4 [expr {$out_column - 0.3}] [expr {$channel_vref + 0.6}] [expr {$x + 0.24}] [expr {$channel_vref + 1.2}]
-via3 $out_column [expr {$channel_vref + 0.9}]
-tag OUT metal4 $x [expr {$row2_y + 11.3}]
+# pz_tail buses
+set y [row_y $switch_left 0]
+via2 $bus_left $y
+rect m2 [expr {$bus_right - 0.2}] [expr {$channel_tail - 0.15}] [expr {$bus_right + 0.2}] [row_y $switch_right 0]
+rect m2 [expr {$bus_left - 0.15}] [expr {$channel_tail - 0.15}] [expr {$bus_right + 0.2}] [expr {$channel_tail + 0.15}]
+via2 $bus_left $channel_tail
+column $pz_tail_x [expr {[row_y $pair 1] - 0.65}] $y
+
+# units down to the pair, unit 3 across unit 2 on m4
+column [lindex $unit_x 0] [expr {$row4 + 0.65}] $unit1_top
+column [lindex $unit_x 1] [expr {$row4 + 0.65}] $unit2_top
+set y [expr {($channel_vss + $channel_tail) / 2.0}]
+column $unit3_x $y $unit3_top
+via3 $unit3_x $y
+rect m4 [expr {[lindex $unit_x 2] - 0.15}] [expr {$y - 0.15}] [expr {$unit3_x + 0.15}] [expr {$y + 0.15}]
+via3 [lindex $unit_x 2] $y
+column [lindex $unit_x 2] [expr {$row4 + 0.65}] $y
 
 # supply rails
 rect m3 [lindex $vss_rail 0] $rail_bottom [lindex $vss_rail 1] [expr {$top_line + 0.3}]

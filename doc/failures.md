@@ -117,6 +117,14 @@ Stage 2's gain of two carried stage 1's offset twice and its own twice, and its 
 
 **Source bar resistance.** The first source bar under the input device, 2.3 um of m3, put 0.09 ohm between the outer source stripes and the SRC label, as much as all the source contacts together. Fix: a bar of 3.3 um on m3 and m4 joined by a via3 array, 0.03 ohm, so the whole source path is 0.15 ohm.
 
+**VDD shorted to VSS in the tail block (three-unit reset).** The first draw of the tail block put the via that ties its ring to VDD on the same x as the metal2 that takes the tail switches' gates up to VSS, and LVS found VDD and VSS on one net with the substrate. Fix: the ring's VDD via sits at the middle of its top side, clear of both gate ties.
+
+**gain_hi in two pieces.** The metal2 that carries gain_hi on to the low-gain compensation switch and up to the third unit's tail switch started at the new switch instead of at the existing gain_hi line, so the inverter and the cf1 switch were left on a net of their own. Fix: the line runs on from the cf1 switch's gate.
+
+**Layout rule faults of the three-unit reset.** The kit's via1 adds 0.05 um of metal1 either side, which brought the unit outputs' vias 0.1 um from the tail switches' gate columns (the vias now sit 0.06 um outwards on their strips). A metal2 tie from each mirror ring to the VSS rail left a 0.12 um notch to the nearest row track (the rows' VSS tracks now run on to the rail themselves). Two via2 drops 0.54 um apart on a 0.3 um metal3 column left notches (columns are 0.4 um). The gain_hi via beside the VDD rail came closer than 0.3 um to it and was under the metal3 minimum area, unit 2's output via came 0.08 um from a metal2 jump of the replica's stacks, both contacts of the 1 um compensation switch sat at one height 0.12 um apart, and the unused gate pads of both compensation switches were under the metal1 minimum area. Each was mended in the script.
+
+**FB to OUT wiring of 9.2 fF.** The first extraction of the new core put 9.2 fF between FB and OUT, against 6.2 fF in the previous layout, which acts as extra Cf. The FB riser ran 7 um beside OUT for about 100 um, the unit row's FB track lay next to a gap that carried OUT, and a dummy tied to FB sat under the OUT line. Fix: FB crosses to x 45.5 in the reserved band, the unit row's dummy is on VDD, the pair array's rows take their a and b gates on alternate sides so that each gap between rows carries only OUT or only VREF_PRE, and FB runs on the track beside VREF_PRE. FB to OUT is 7.7 fF (signoff extract). The same changes took OUT to VREF_PRE from 40.8 to 28.0 fF, and putting the replica's sources on the track beside OUT took OUT to pz_mirror from 18.4 to 7.3 fF.
+
 
 ## Test-mode sequencer
 
