@@ -191,8 +191,8 @@ xmlift IN sense lift VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1
 
 * pole-zero replica
 * twenty units, drawn finger by finger: the pair a point-symmetric checkerboard framed by
-* dummies on VDD, the mirror the same in two arrays with dummies on VSS, the tail stacks
-* two to a row with the 1 uA diode in the first and last rows
+* dummies on VDD, the mirror point-symmetric in one array framed by dummies on VSS, the
+* tail stacks two to a row with the 1 uA diode in the first and last rows
 xmpt1 ps1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 xmpt2 ps2 IB_GF ps1 VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 xmpt3 ps3 IB_GF ps2 VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6

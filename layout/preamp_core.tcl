@@ -388,7 +388,7 @@ proc column {x y1 y2 {width 0.4}} {
 # dummy gate onto its left strip
 proc tie_gate {d i centre pad} {
     set strip [left_x $d $i]
-    rect m1 [expr {$strip - 0.115}] [expr {$pad - 0.115}] [expr {[gate_x $d $i] - 0.5}] [expr {$pad + 0.115}]
+    rect m1 [expr {$strip - 0.115}] [expr {$pad - 0.115}] [expr {[gate_x $d $i] - 0.2}] [expr {$pad + 0.115}]
     rect m1 [expr {$strip - 0.115}] [expr {min($pad, $centre) - 0.115}] [expr {$strip + 0.115}] [expr {max($pad, $centre)}]
 }
 
@@ -454,111 +454,96 @@ via2 $gain_hi_x $gain_hi_y
 via3 $gain_hi_x $gain_hi_y
 rect m3 [expr {$gain_hi_x - 0.25}] [expr {$gain_hi_y - 0.3}] [expr {$gain_hi_x + 0.25}] [expr {$gain_hi_y + 0.3}]
 
-# y 61 to 91, x 2.5 to 47.5 is kept free of m1 and m2 for the reset's slow leakage path
-# and the start-up assist. only OUT, FB and gain_hi cross it, on m4
+# band for the reset's slow leakage path and the start-up assist, x 2.5 to 47.5. only OUT,
+# FB and gain_hi cross it, on m4
+set band_low 61.0
+set band_high 91.0
 
-# replica and unit mirrors, 1/8 fingers on their own diffusion. two arrays with a tap ring
-# between them, because one array left its middle rows 17 um from a tap and latch-up asks
-# for 15 um
-set mirror_low_y 102.69
-set mirror_high_y 124.67
-set mirrors {}
-foreach name {xmpzml xmpzmh} y [list $mirror_low_y $mirror_high_y] {
-    lappend mirrors [device $name sky130_fd_pr__nfet_01v8 $middle $y 1 8 5 10 {doverlap 0 viagate 25 viagl 100 viagr 100}]
-}
+# replica and unit mirrors, 1/2 fingers on their own diffusion in one array of twelve
+# columns and seven rows with dummies on VSS round the border. the units take the middle
+# row, flanked by dummies
+set mirror_rows 7
+set mirror_half [expr {($mirror_rows - 1) / 2.0 * 2.09 + 1.285}]
+set mirror_y [expr {$band_high + 1.0 + $mirror_half}]
+set mirror [device xmpzm sky130_fd_pr__nfet_01v8 $middle $mirror_y 1 2 12 $mirror_rows {doverlap 0 viagate 25 viagl 100 viagr 100}]
+set unit_row 3
 
-# finger kinds by active row and column, point-symmetric about the middle
+# finger kinds by row and column: a checkerboard folded about the middle column, which
+# makes it point-symmetric about the centre
 proc mirror_kind {r c} {
-    if {$r == 8} { return [lindex {- m1 o1 m3} $c] }
-    if {$r == 9} { return [lindex {- o3 o2 m2} $c] }
-    if {$r >= 10} { return [mirror_kind [expr {17 - $r}] [expr {4 - $c}]] }
-    if {$r == 1 && $c == 1} { return dummy }
-    return [expr {($r + $c) % 2 ? "o" : "m"}]
+    if {$r == 0 || $r == 6 || $c == 0 || $c == 11} { return dummy }
+    if {$r == 3} { return [lindex {- dummy dummy m1 o1 m3 o3 o2 m2 dummy dummy} $c] }
+    set fold [expr {$c > 5 ? 11 - $c : $c}]
+    return [expr {($r + $fold) % 2 ? "o" : "m"}]
 }
 
 # column positions
 set pz_x 4.5
 set pz_mirror_x 5.5
 set vref_x 6.5
-set pz_tail_x 10.75
-set unit_x {11.96 36.8 27.0}
-set umir_x {13.0 43.5 36.0}
+set pz_tail_x 7.5
+set unit_x {10.0 35.7 27.15}
+set umir_x {14.0 38.0 28.5}
 set fb_top_x 45.5
 set vdd_x 25.9
 
-# mirror rows. unit 3's output device takes its top pad, clear of unit 2's gate line
-foreach array $mirrors half {0 1} {
-    set left [dict get $array left]
-    set right [dict get $array right]
-    for {set r 0} {$r < 10} {incr r} {
-        set y [row_y $array $r]
-        set row [expr {$r + 8 * $half}]
-        tap $left [expr {$y - 0.25}] VSS
-        tap $right [expr {$y - 0.25}] VSS
-        drop [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}] [expr {$y - 0.25}] VSS
-        for {set c 0} {$c < 5} {incr c} {
-            set kind dummy
-            if {$r > 0 && $r < 9 && $c > 0 && $c < 4} { set kind [mirror_kind $row $c] }
-            set source [left_x $array $c]
-            set drain [right_x $array $c]
-            set gate [gate_x $array $c]
-            set low [expr {$y - 0.775}]
-            set high [expr {$y + 0.775}]
-            tap $source [expr {$y - 0.25}] VSS
-            switch -glob $kind {
-                dummy {
-                    tap $drain [expr {$y - 0.25}] VSS
-                    tie_gate $array $c $y $low
-                }
-                m {
-                    rect m1 [expr {$drain - 0.115}] [expr {$low - 0.13}] [expr {$drain + 0.115}] $y
-                    tap $drain $low pz_mirror
-                    tap $gate $low pz_mirror
-                }
-                o {
-                    tap $drain [expr {$y + 0.25}] PZ
-                    tap $gate $low pz_mirror
-                }
-                m? {
-                    set unit [string index $kind 1]
-                    rect m1 [expr {$drain - 0.115}] [expr {$low - 0.13}] [expr {$drain + 0.115}] $y
-                    tap $drain $low umir$unit
-                    tap $gate $low umir$unit
-                }
-                o3 {
-                    tap $drain [expr {$y + 0.25}] FB
-                    tap $gate $high umir3
-                }
-                o? {
-                    tap $drain [expr {$y + 0.25}] FB
-                    tap $gate $low umir[string index $kind 1]
-                }
+# mirror rows
+set left [dict get $mirror left]
+set right [dict get $mirror right]
+for {set r 0} {$r < $mirror_rows} {incr r} {
+    set y [row_y $mirror $r]
+    tap $left [expr {$y - 0.25}] VSS
+    tap $right [expr {$y - 0.25}] VSS
+    drop [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}] [expr {$y - 0.25}] VSS
+    for {set c 0} {$c < 12} {incr c} {
+        set kind [mirror_kind $r $c]
+        set source [left_x $mirror $c]
+        set drain [right_x $mirror $c]
+        set gate [gate_x $mirror $c]
+        set low [expr {$y - 0.775}]
+        tap $source [expr {$y - 0.25}] VSS
+        switch -glob $kind {
+            dummy {
+                tap $drain [expr {$y - 0.25}] VSS
+                tie_gate $mirror $c $y $low
             }
-        }
-        if {$r > 0 && $r < 9} {
-            if {$row == 8 || $row == 9} {
-                drop $fb_top_x [expr {$y + 0.25}] FB
-                via3 $fb_top_x [expr {$y + 0.25}]
-            } else {
-                drop $pz_x [expr {$y + 0.25}] PZ
-                drop $pz_mirror_x [expr {$y - 0.775}] pz_mirror
+            m {
+                rect m1 [expr {$drain - 0.115}] [expr {$low - 0.13}] [expr {$drain + 0.115}] $y
+                tap $drain $low pz_mirror
+                tap $gate $low pz_mirror
+            }
+            o {
+                tap $drain [expr {$y + 0.25}] PZ
+                tap $gate $low pz_mirror
+            }
+            m? {
+                set unit [string index $kind 1]
+                rect m1 [expr {$drain - 0.115}] [expr {$low - 0.13}] [expr {$drain + 0.115}] $y
+                tap $drain $low umir$unit
+                tap $gate $low umir$unit
+            }
+            o? {
+                tap $drain [expr {$y + 0.25}] FB
+                tap $gate $low umir[string index $kind 1]
             }
         }
     }
+    if {$r == $unit_row} {
+        drop $fb_top_x [expr {$y + 0.25}] FB
+        via3 $fb_top_x [expr {$y + 0.25}]
+        rect m3 [expr {$fb_top_x - 0.3}] [expr {$y - 0.05}] [expr {$fb_top_x + 0.3}] [expr {$y + 0.55}]
+        foreach x $umir_x unit {1 2 3} { drop $x [expr {$y - 0.775}] umir$unit }
+    } elseif {$r > 0 && $r < $mirror_rows - 1} {
+        drop $pz_x [expr {$y + 0.25}] PZ
+        drop $pz_mirror_x [expr {$y - 0.775}] pz_mirror
+    }
 }
-set row8 [row_y [lindex $mirrors 0] 8]
-set row9 [row_y [lindex $mirrors 1] 1]
-drop [lindex $umir_x 0] [expr {$row8 - 0.775}] umir1
-drop [lindex $umir_x 2] [expr {$row8 - 0.775}] umir3
-drop [lindex $umir_x 2] [expr {$row9 + 0.775}] umir3
-drop [lindex $umir_x 1] [expr {$row9 - 0.775}] umir2
-rect m3 [expr {$fb_top_x - 0.15}] [expr {$row8 + 0.1}] [expr {$fb_top_x + 0.15}] [expr {$row9 + 0.4}]
+set unit_mirror_y [row_y $mirror $unit_row]
 draw_tracks
-
 # replica and unit pairs in one n-well on VDD, 2/4 fingers each on its own diffusion, so
 # that a unit's finger sees what a replica finger sees. dummies on VDD round the border and
 # in two spare corners
-set pair_y 151.46
+set pair_y [expr {[dict get $mirror top] + 1.55 + 14.55}]
 set pair [device xmpzab sky130_fd_pr__pfet_01v8_lvt $middle $pair_y 2 4 9 9 {doverlap 0 viagate 50 viagl 100 viagr 100}]
 proc pair_kind {r c} {
     if {$r == 0 || $r == 8 || $c == 0 || $c == 8} { return dummy }
@@ -659,35 +644,40 @@ via2_fill [expr {[lindex $vdd_rail 0] + 0.1}] [expr {$pair_y - 0.95}] [expr {[li
 
 # columns between the pair and the mirrors
 set last [row_y $pair 7]
-column $pz_x [expr {[row_y [lindex $mirrors 0] 1] + 0.25}] [expr {$last + 0.65}]
-column $pz_mirror_x [expr {[row_y [lindex $mirrors 0] 1] - 0.775}] $last
+column $pz_x [expr {[row_y $mirror 1] + 0.25}] [expr {$last + 0.65}]
+column $pz_mirror_x [expr {[row_y $mirror 1] - 0.775}] $last
 column $vref_x [expr {[pad_top $pair 1]}] [expr {[pad_top $pair 7]}]
 tag VREF_PRE metal3 $vref_x $pair_y
-tag PZ metal3 $pz_x [expr {($mirror_high_y + $pair_y) / 2.0}]
+tag PZ metal3 $pz_x [expr {([dict get $mirror top] + [dict get $pair bottom]) / 2.0}]
 column $out_x [pad_bottom $pair 1] [pad_bottom $pair 7]
-column [lindex $umir_x 0] [expr {$row8 - 0.775}] $row4 0.3
-column [lindex $umir_x 1] [expr {$row9 - 0.775}] $row4 0.3
-column [lindex $umir_x 2] [expr {$row8 - 0.775}] $row4 0.3
+foreach x $umir_x { column $x [expr {$unit_mirror_y - 0.775}] $row4 0.3 }
 rect m3 [expr {$fb_top_x - 0.3}] [expr {$row4 - 0.95}] [expr {$fb_top_x + 0.3}] [expr {$row4 - 0.35}]
 
 # OUT and FB risers. FB crosses to the right in the reserved band, away from OUT
 set y [pad_bottom $pair 1]
 rect m4 [expr {$out_x - 0.3}] [expr {[lindex $caps 0] - 2.4}] [expr {$out_x + 0.3}] [expr {$y + 0.3}]
 via3 $out_x $y
-set y 62.0
+set y [expr {$band_low + 1.0}]
 rect m4 [expr {$fb_x - 0.4}] $fb_low [expr {$fb_x + 0.4}] [expr {$y + 0.4}]
 rect m4 [expr {$fb_x - 0.4}] [expr {$y - 0.4}] [expr {$fb_top_x + 0.4}] [expr {$y + 0.4}]
 rect m4 [expr {$fb_top_x - 0.4}] [expr {$y - 0.4}] [expr {$fb_top_x + 0.4}] [expr {$row4 - 0.35}]
 tag FB metal4 $fb_x [expr {($fb_low + $fb_high) / 2.0}]
 tag OUT metal4 $out_x [expr {$row2_y + 11.3}]
 
-# tail block: the reference diode and every tail stack in one array of ten 1/2 fingers a
-# row, two stacks a row from a middle VDD strip, each with its 1/0.5 switch at the row's
-# end. rows 0 and 13 hold the diode, rows 1 to 5 and 8 to 12 the replica, rows 6 and 7 the
-# units and a dummy stack, units 1 and 2 diagonal about the centre
-set tail_y 184.11
-set tail [device xmtail sky130_fd_pr__pfet_01v8 $middle $tail_y 1 2 10 14 {guard 0 viagate 50}]
-set switch_side [expr {12.985 - 0.4}]
+
+# tail block: every tail stack in one array of ten 1/4 fingers a row, two stacks a row from
+# a middle VDD strip, each with its 1/0.5 switch at the row's end, between two rows of the
+# reference diode in 1/2 fingers. rows 1 to 5 and 8 to 12 hold the replica, rows 6 and 7
+# the units and a dummy stack, units 1 and 2 diagonal about the centre and unit 3 diagonal
+# to the dummy
+set tail_pitch 2.18
+set tail_y [expr {[dict get $pair top] + 2.59 + 1.33 + 6.5 * $tail_pitch}]
+set tail [device xmtail sky130_fd_pr__pfet_01v8 $middle $tail_y 1 4 10 12 {guard 0 viagate 50}]
+set diodes {}
+foreach name {xmgfl xmgfh} side {-1 1} {
+    lappend diodes [device $name sky130_fd_pr__pfet_01v8 $middle [expr {$tail_y + $side * 6.5 * $tail_pitch}] 1 2 10 1 {guard 0 viagate 50}]
+}
+set switch_side [expr {(10 * 4 + 11 * 0.29) / 2.0 + 0.99}]
 set switches {}
 foreach name {xmswl xmswr} side {-1 1} {
     lappend switches [device $name sky130_fd_pr__pfet_01v8 [expr {$middle + $side * $switch_side}] $tail_y 1 0.5 1 12 {guard 0}]
@@ -695,8 +685,8 @@ foreach name {xmswl xmswr} side {-1 1} {
 lassign $switches switch_left switch_right
 set tail_left [expr {[dict get $switch_left x] - 0.54 - 0.425}]
 set tail_right [expr {[dict get $switch_right x] + 0.54 + 0.425}]
-set ring_low [expr {[row_y $tail 0] - 1.33}]
-set ring_high [expr {[row_y $tail 13] + 1.33}]
+set ring_low [expr {[row_y [lindex $diodes 0] 0] - 1.33}]
+set ring_high [expr {[row_y [lindex $diodes 1] 0] + 1.33}]
 box values [u $tail_left] [u $ring_low] [u $tail_right] [u $ring_high]
 sky130::nwell_draw
 foreach y [list $ring_low $ring_high] {
@@ -705,31 +695,39 @@ foreach y [list $ring_low $ring_high] {
     sky130::mcon_draw
 }
 
+# rows 0 and 13 are the diode's, 1 to 12 the stacks'
+proc tail_row {r} {
+    global tail diodes
+    if {$r == 0} { return [list [lindex $diodes 0] 0] }
+    if {$r == 13} { return [list [lindex $diodes 1] 0] }
+    return [list $tail [expr {$r - 1}]]
+}
+proc tail_y {r} { lassign [tail_row $r] d row; row_y $d $row }
+proc tail_strip {r k} { lassign [tail_row $r] d; strip_x $d $k }
+
 # strip nets, stack nodes counted outwards
-set stack_rows {1 2 3 4 5 8 9 10 11 12}
 proc tail_net {r k} {
-    global stack_rows
     if {$r == 0} { return [lindex {VDD IB_GF VDD IB_GF IB_GF VDD IB_GF VDD IB_GF VDD IB_GF} $k] }
     if {$r == 13} { return [tail_net 0 [expr {10 - $k}]] }
     if {$k == 5} { return VDD }
     set side [expr {$k < 5 ? "left" : "right"}]
     set node [expr {$k < 5 ? 5 - $k : $k - 5}]
     set owner replica
-    if {$r == 6} { set owner [expr {$side eq "left" ? 1 : 3}] }
-    if {$r == 7} { set owner [expr {$side eq "left" ? "dummy" : 2}] }
+    if {$r == 6} { set owner [expr {$side eq "left" ? 1 : "dummy"}] }
+    if {$r == 7} { set owner [expr {$side eq "left" ? 3 : 2}] }
     if {$owner eq "replica"} { return ps$node }
     if {$owner eq "dummy"} { return VDD }
     return u${owner}s$node
 }
 
-# IB_GF gate columns, broken at the dummy stack
-set dummy_row 7
+# IB_GF gate columns over the stacks, broken at the dummy stack, whose gates go to its strips
+set dummy_row 5
 for {set i 0} {$i < 10} {incr i} {
     set x [gate_x $tail $i]
-    set spans [list [list [pad_bottom $tail 0] [pad_top $tail 13]]]
-    if {$i < 5} {
+    set spans [list [list [pad_bottom $tail 0] [pad_top $tail 11]]]
+    if {$i >= 5} {
         set spans [list [list [pad_bottom $tail 0] [pad_top $tail [expr {$dummy_row - 1}]]] \
-            [list [pad_bottom $tail [expr {$dummy_row + 1}]] [pad_top $tail 13]]]
+            [list [pad_bottom $tail [expr {$dummy_row + 1}]] [pad_top $tail 11]]]
     }
     foreach span $spans {
         lassign $span from to
@@ -737,36 +735,67 @@ for {set i 0} {$i < 10} {incr i} {
     }
 }
 set y [row_y $tail $dummy_row]
-rect m1 [strip_x $tail 0] [expr {$y - 0.115}] [strip_x $tail 5] [expr {$y + 0.115}]
-for {set i 0} {$i < 5} {incr i} {
+rect m1 [strip_x $tail 5] [expr {$y - 0.115}] [strip_x $tail 10] [expr {$y + 0.115}]
+for {set i 5} {$i < 10} {incr i} {
     set x [gate_x $tail $i]
     rect m1 [expr {$x - 0.115}] [expr {[pad_bottom $tail $dummy_row] - 0.115}] [expr {$x + 0.115}] $y
 }
 
-# strip joins, over rows 6 and 7 on m2
-for {set r 0} {$r < 14} {incr r} {
+# IB_GF plates between each diode row and the stacks, under the diode's drains and gates
+# and the stacks' outer gate pads
+foreach d $diodes stack_row {0 11} side {-1 1} {
+    set y [row_y $d 0]
+    set pad [expr {$side < 0 ? [pad_bottom $tail $stack_row] : [pad_top $tail $stack_row]}]
+    set diode_pad [expr {$side < 0 ? [pad_top $d 0] : [pad_bottom $d 0]}]
+    rect m2 [expr {[gate_x $tail 0] - 0.2}] [expr {min($y, $pad) - 0.2}] [expr {[gate_x $tail 9] + 0.2}] [expr {max($y, $pad) + 0.2}]
+    for {set i 0} {$i < 10} {incr i} {
+        via1 [gate_x $tail $i] $pad
+        via1 [gate_x $d $i] $diode_pad
+    }
+}
+tag IB_GF metal2 $middle [row_y [lindex $diodes 0] 0]
+
+# diode rows: drains onto the plates, VDD strips to the ring and the middle one on to the
+# stacks' middle strip
+foreach r {0 13} ring [list $ring_low $ring_high] {
+    set y [tail_y $r]
     for {set k 0} {$k <= 10} {incr k} {
-        set net [tail_net $r $k]
-        set x [strip_x $tail $k]
-        if {$r < 13 && $net eq [tail_net [expr {$r + 1}] $k]} {
-            rect m1 [expr {$x - 0.115}] [row_y $tail $r] [expr {$x + 0.115}] [row_y $tail [expr {$r + 1}]]
+        set x [tail_strip $r $k]
+        if {[tail_net $r $k] eq "VDD"} {
+            rect m1 [expr {$x - 0.115}] [expr {min($y, $ring)}] [expr {$x + 0.115}] [expr {max($y, $ring)}]
+        } else {
+            via1 $x $y
+        }
+    }
+    set next [expr {$r == 0 ? 1 : 12}]
+    rect m1 [expr {$middle - 0.115}] [expr {min($y, [tail_y $next])}] [expr {$middle + 0.115}] [expr {max($y, [tail_y $next])}]
+}
+
+# strip joins between stack rows on m1, and over rows 6 and 7 on m3
+for {set r 1} {$r < 12} {incr r} {
+    for {set k 0} {$k <= 10} {incr k} {
+        set x [tail_strip $r $k]
+        if {[tail_net $r $k] eq [tail_net [expr {$r + 1}] $k]} {
+            rect m1 [expr {$x - 0.115}] [tail_y $r] [expr {$x + 0.115}] [tail_y [expr {$r + 1}]]
         }
     }
 }
-set below [row_y $tail 5]
-set above [row_y $tail 8]
+set below [tail_y 5]
+set above [tail_y 8]
 foreach k {0 1 2 3 4 6 7 8 9 10} {
-    set x [strip_x $tail $k]
-    via1 $x [expr {$below + 0.12}]
-    via1 $x [expr {$above - 0.12}]
-    rect m2 [expr {$x - 0.13}] [expr {$below + 0.12}] [expr {$x + 0.13}] [expr {$above - 0.12}]
+    set x [tail_strip 5 $k]
+    foreach y [list [expr {$below + 0.12}] [expr {$above - 0.12}]] {
+        via1 $x $y
+        via2 $x $y
+    }
+    rect m3 [expr {$x - 0.15}] [expr {$below + 0.12}] [expr {$x + 0.15}] [expr {$above - 0.12}]
 }
 
-# replica halves joined on m3
-foreach node {1 2 3 4 5} r {1 2 3 4 10} {
-    set y [row_y $tail $r]
-    set x1 [strip_x $tail [expr {5 - $node}]]
-    set x2 [strip_x $tail [expr {5 + $node}]]
+# replica halves joined on m3 above the units, which leave downwards
+foreach node {1 2 3 4 5} r {8 9 10 11 12} {
+    set y [tail_y $r]
+    set x1 [tail_strip $r [expr {5 - $node}]]
+    set x2 [tail_strip $r [expr {5 + $node}]]
     foreach x [list $x1 $x2] {
         via1 $x $y
         via2 $x $y
@@ -774,23 +803,8 @@ foreach node {1 2 3 4 5} r {1 2 3 4 10} {
     rect m3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
 }
 
-# diode rows
-foreach r {0 13} ring [list $ring_low $ring_high] {
-    set y [row_y $tail $r]
-    for {set k 0} {$k <= 10} {incr k} {
-        set x [strip_x $tail $k]
-        if {[tail_net $r $k] eq "VDD"} {
-            rect m1 [expr {$x - 0.115}] [expr {min($y, $ring)}] [expr {$x + 0.115}] [expr {max($y, $ring)}]
-        } else {
-            via1 $x $y
-        }
-    }
-    for {set i 0} {$i < 10} {incr i} { via1 [gate_x $tail $i] $y }
-    rect m2 [expr {[strip_x $tail 0] - 0.13}] [expr {$y - 0.18}] [expr {[strip_x $tail 10] + 0.13}] [expr {$y + 0.18}]
-}
-tag IB_GF metal2 $middle [row_y $tail 0]
-
 # tail switches, pz_tail outside the ring
+set channel_tail [expr {$ring_low - 1.3}]
 set bus_left [expr {$tail_left - 0.7}]
 set bus_right [expr {$tail_right + 0.7}]
 foreach d $switches side {left right} bus [list $bus_left $bus_right] {
@@ -811,50 +825,49 @@ foreach d $switches side {left right} bus [list $bus_left $bus_right] {
             via1 $bus $y
         }
     }
-    set from [row_y $d 0]
-    rect m2 [expr {$bus - 0.2}] [expr {$from - 0.13}] [expr {$bus + 0.2}] [expr {[row_y $d 11] + 0.13}]
+    rect m2 [expr {$bus - 0.2}] [expr {$channel_tail - 0.15}] [expr {$bus + 0.2}] [expr {[row_y $d 11] + 0.13}]
+}
+rect m2 [expr {$bus_left - 0.2}] [expr {$channel_tail - 0.15}] [expr {$bus_right + 0.2}] [expr {$channel_tail + 0.15}]
+via2 $pz_tail_x $channel_tail
+column $pz_tail_x [expr {[row_y $pair 1] - 0.65}] $channel_tail
+
+# switch gate columns, the left one broken at unit 3, whose switch takes gain_hi
+set gain_hi_row 6
+set x [gate_x $switch_right 0]
+rect m1 [expr {$x - 0.115}] [expr {[pad_bottom $switch_right 0] - 0.115}] [expr {$x + 0.115}] [expr {[pad_top $switch_right 11] + 0.115}]
+set x [gate_x $switch_left 0]
+set s $gain_hi_row
+rect m1 [expr {$x - 0.115}] [expr {[pad_bottom $switch_left 0] - 0.115}] [expr {$x + 0.115}] [expr {[pad_top $switch_left [expr {$s - 1}]] + 0.115}]
+rect m1 [expr {$x - 0.115}] [expr {[pad_bottom $switch_left [expr {$s + 1}]] - 0.115}] [expr {$x + 0.115}] [expr {[pad_top $switch_left 11] + 0.115}]
+
+# unit outputs along their rows on m2, then down to the pair on m3. the vias sit 0.06 um
+# outwards on their strips, clear of the switches' gate columns
+set unit_top {}
+foreach unit {1 3 2} side {left left right} r {6 7 7} {
+    set d [expr {$side eq "left" ? $switch_left : $switch_right}]
+    set x [expr {$side eq "left" ? [strip_x $d 0] - 0.06 : [strip_x $d 1] + 0.06}]
+    set y [row_y $d [expr {$r - 1}]]
+    set column [lindex $unit_x [expr {$unit - 1}]]
+    via1 $x $y
+    rect m2 [expr {min($x, $column) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $column) + 0.15}] [expr {$y + 0.15}]
+    via2 $column $y
+    column $column [expr {[row_y $pair 4] + 0.65}] $y
 }
 
-# switch gate columns
-set gain_hi_row 6
+# gain_hi to the third unit's switch, across the top of the block on m4
 set x [gate_x $switch_left 0]
-rect m1 [expr {$x - 0.115}] [expr {[pad_bottom $switch_left 0] - 0.115}] [expr {$x + 0.115}] [expr {[pad_top $switch_left 11] + 0.115}]
-set x [gate_x $switch_right 0]
-set s [expr {$gain_hi_row - 1}]
-rect m1 [expr {$x - 0.115}] [expr {[pad_bottom $switch_right 0] - 0.115}] [expr {$x + 0.115}] [expr {[pad_top $switch_right [expr {$s - 1}]] + 0.115}]
-rect m1 [expr {$x - 0.115}] [expr {[pad_bottom $switch_right [expr {$s + 1}]] - 0.115}] [expr {$x + 0.115}] [expr {[pad_top $switch_right 11] + 0.115}]
-
-# unit outputs
-set y [row_y $switch_left 5]
-set x [expr {[strip_x $switch_left 0] - 0.06}]
+set y [pad_top $switch_left $gain_hi_row]
 via1 $x $y
 via2 $x $y
-set unit1_top $y
-set y [row_y $switch_right 5]
-set x [expr {[strip_x $switch_right 1] + 0.06}]
-via1 $x $y
-via2 $x $y
-set unit3_top $y
-set unit3_x $x
-set y [row_y $switch_right 6]
-via1 $x $y
-rect m2 [expr {[lindex $unit_x 1] + 0.15}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$y + 0.15}]
-via2 [expr {[lindex $unit_x 1] + 0.15}] $y
-set unit2_top $y
+via3 $x $y
+rect m3 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
+set rail_x [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
+rect m4 [expr {$gain_hi_x - 0.3}] [expr {$gain_hi_y - 0.3}] [expr {$rail_x + 0.3}] [expr {$gain_hi_y + 0.3}]
+rect m4 [expr {$rail_x - 0.3}] [expr {$gain_hi_y - 0.3}] [expr {$rail_x + 0.3}] [expr {$y + 0.3}]
+rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$rail_x + 0.3}] [expr {$y + 0.3}]
 
-# gain_hi to the third unit's switch
-set x [gate_x $switch_right 0]
-set y [pad_top $switch_right 5]
-via1 $x $y
-via2 $x $y
-rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$gain_hi_x + 0.15}] [expr {$y + 0.15}]
-via3 $gain_hi_x $y
-set x [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
-rect m4 [expr {$gain_hi_x - 0.3}] [expr {$gain_hi_y - 0.3}] [expr {$x + 0.3}] [expr {$gain_hi_y + 0.3}]
-rect m4 [expr {$x - 0.3}] [expr {$gain_hi_y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-rect m4 [expr {$gain_hi_x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-
-# switch gates to VSS, above the block and along the channel below it
+# switch gates to VSS: both upper ends above the block, the left lower end sideways onto
+# the rail
 set top_line [expr {$ring_high + 0.9}]
 foreach d $switches {
     set x [gate_x $d 0]
@@ -863,38 +876,18 @@ foreach d $switches {
 }
 rect m2 [lindex $vss_rail 0] [expr {$top_line - 0.3}] [expr {[gate_x $switch_right 0] + 0.13}] [expr {$top_line + 0.3}]
 via2_fill [expr {[lindex $vss_rail 0] + 0.1}] [expr {$top_line - 0.25}] [expr {[lindex $vss_rail 1] - 0.1}] [expr {$top_line + 0.25}]
-set channel_vss [expr {$ring_low - 0.9}]
-set channel_tail [expr {$ring_low - 1.7}]
-set x [gate_x $switch_right 0]
-via1 $x [pad_bottom $switch_right 0]
-rect m2 [expr {$x - 0.13}] [expr {$channel_vss - 0.3}] [expr {$x + 0.13}] [pad_bottom $switch_right 0]
-rect m2 [lindex $vss_rail 0] [expr {$channel_vss - 0.3}] [expr {$x + 0.13}] [expr {$channel_vss + 0.3}]
-via2_fill [expr {[lindex $vss_rail 0] + 0.1}] [expr {$channel_vss - 0.25}] [expr {[lindex $vss_rail 1] - 0.1}] [expr {$channel_vss + 0.25}]
+set x [gate_x $switch_left 0]
+set y [pad_bottom $switch_left 0]
+set tie_x [expr {[lindex $vss_rail 1] - 0.35}]
+rect m1 $tie_x [expr {$y - 0.115}] $x [expr {$y + 0.115}]
+via1 $tie_x $y
+via2 $tie_x $y
 
 # tail ring to VDD
 set x [expr {$middle + 5.0}]
 via1 $x $ring_high
 via2 $x $ring_high
 rect m3 [expr {$x - 0.15}] [expr {$ring_high - 0.15}] [lindex $vdd_rail 1] [expr {$ring_high + 0.15}]
-
-# pz_tail buses
-set y [row_y $switch_left 0]
-via2 $bus_left $y
-rect m2 [expr {$bus_right - 0.2}] [expr {$channel_tail - 0.15}] [expr {$bus_right + 0.2}] [row_y $switch_right 0]
-rect m2 [expr {$bus_left - 0.15}] [expr {$channel_tail - 0.15}] [expr {$bus_right + 0.2}] [expr {$channel_tail + 0.15}]
-via2 $bus_left $channel_tail
-column $pz_tail_x [expr {[row_y $pair 1] - 0.65}] $y
-
-# units down to the pair, unit 3 across unit 2 on m4
-column [lindex $unit_x 0] [expr {$row4 + 0.65}] $unit1_top
-column [lindex $unit_x 1] [expr {$row4 + 0.65}] $unit2_top
-set y [expr {($channel_vss + $channel_tail) / 2.0}]
-column $unit3_x $y $unit3_top
-via3 $unit3_x $y
-rect m4 [expr {[lindex $unit_x 2] - 0.15}] [expr {$y - 0.15}] [expr {$unit3_x + 0.15}] [expr {$y + 0.15}]
-via3 [lindex $unit_x 2] $y
-column [lindex $unit_x 2] [expr {$row4 + 0.65}] $y
-
 # supply rails
 rect m3 [lindex $vss_rail 0] $rail_bottom [lindex $vss_rail 1] [expr {$top_line + 0.3}]
 rect m3 [lindex $vdd_rail 0] $rail_bottom [lindex $vdd_rail 1] [expr {$top_line + 0.3}]
