@@ -5,7 +5,7 @@ CONFIG := signoff/channel.toml
 CORE := signoff/preamp_core.toml
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all pulse hits model unit signoff layout picture core pending test optimise crossings fringe flow curves clean
+.PHONY: all pulse hits model unit signoff layout picture core pending test optimise crossings fringe flow curves reset_aux_check clean
 
 all: pulse hits model
 
@@ -25,6 +25,15 @@ layout:
 	rm -f build/layout/preamp_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/preamp_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s build/layout/preamp_core.gds
+
+# the reset's periphery alone, drawn with the procs at the top of the core's script
+reset_aux_check:
+	mkdir -p build/reset_aux
+	sed -n '/^# geometry helpers/,/^load preamp_core$$/p' layout/preamp_core.tcl | sed '$$d' > build/reset_aux/procs.tcl
+	rm -f build/reset_aux/reset_aux.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/check_block.tcl < /dev/null > build/reset_aux/magic.log 2>&1
+	test -s build/reset_aux/reset_aux.gds
+	$(PYTHON) layout/check_block.py
 
 picture: layout
 	klayout -zz -r layout/picture.py

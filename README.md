@@ -70,6 +70,7 @@ The input device, an nfet_01v8_lvt of 1500/0.4 um at 0.8 mA, was chosen by `make
     make test       # everything CI runs: unit tests, the layout, signoff run of both configurations, then signoff/pending
     make layout     # draws the preamplifier core into build/layout/preamp_core.gds
     make picture    # doc/preamp_core.png from that layout
+    make reset_aux_check  # the reset's periphery (layout/preamp_reset_aux.tcl) alone: signoff's drc and lvs, then netgen with the kit's set-up
     make core       # signoff run signoff/preamp_core.toml alone
     make flow       # the test-mode sequencer through the stock OpenROAD flow into build/flow, printing its slack and violations
     make curves     # the datasheet's curves (not in CI): doc/pulses.png, doc/enc_strip.png, doc/scurves.png
@@ -103,7 +104,7 @@ Plain ngspice decks under benches/; each instantiates the channel with the strip
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells (bias, pulser, preamp_core, preamp_load, shaper_cr, shaper_lp, threshold, comparator) and the files that connect them (preamp.sp, shaper.sp, channel.sp) |
-| layout/ | the Magic script of preamp_core and the script of its picture |
+| layout/ | the Magic script of preamp_core, the reset's periphery as a block for it (preamp_reset_aux.tcl) with its own check, and the script of its picture |
 | benches/ | ngspice benches, their post scripts (pulse.py, enc.py, loopgain.py, wrdata.py), the board models and the crossings runner |
 | model/ | the real-number model of the channel (channel.sv), its command bench (run.py, blocks.sp, amplitude_tb.sv, scan_tb.sv) and the s-curve fit (scurve.py) |
 | rtl/ | the test-mode sequencer, its testbench and reset test, and the script that runs them |
