@@ -84,7 +84,8 @@ xmgfref IB_GF IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 m=18
 * reset units
 * three equal units of 1/180 of IB_GF, the third on only with GAIN_LO, so gf steps with
 * cf by exactly 3/2. the mirror is small because its pole must sit well above the reset's
-* own corner, or the decay rings
+* own corner, or the decay rings. every unit device is one finger of the replica's kind,
+* drawn inside the replica's arrays; only units 1 and 2 share the replica's centroid
 
 xmu1t1 u1s1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu1t2 u1s2 IB_GF u1s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -189,6 +190,9 @@ xmlfs lift IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=10 ad=1.6 as=1.6 pd
 xmlift IN sense lift VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pole-zero replica
+* twenty units, drawn finger by finger: the pair a point-symmetric checkerboard framed by
+* dummies on VDD, the mirror point-symmetric in one array framed by dummies on VSS, the
+* tail stacks two to a row with the 1 uA diode in the first and last rows
 xmpt1 ps1 IB_GF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 xmpt2 ps2 IB_GF ps1 VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
 xmpt3 ps3 IB_GF ps2 VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
