@@ -65,7 +65,9 @@ xcsh VBL_SH VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 xrthr vbl VBL_THR VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xcthr VBL_THR VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 xrref vref_ladder VREF_PRE VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xcrf VREF_PRE VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* about 10 pF, because 60 fC takes OUT down by 0.5 V and the drawn core couples OUT and
+* the replica's tail into VREF_PRE: about 11 mV of kick at tt with 2 pF, under 4 mV with this
+xcrf VREF_PRE VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * wire estimates
 cw_vbl_sh VBL_SH VSS 30f

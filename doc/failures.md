@@ -30,6 +30,10 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **Start-up assist toggling, and the strip left short.** The first assist lifted IN through a 0.42/4 pfet with its full gate drive while OUT sat at its upper rail. During the supply ramp it toggled for 15 us with the rail detector, and it let go while IN was still 20 mV short, which the units' 10 nA then charged into the strip over tens of microseconds: the channel was ready 122 us after the supply passed 90% (startup bench, tt). Fix: the lift current is limited to about 0.5 uA from IB_GF, the rail detector is wider so it trips nearer the rail, and a start-up boost (the overload boost's mirror image) sources up to 50 nA while OUT sits more than 35 mV above VREF_PRE. Ready at 72, 82 and 62 us at tt, ss_cold and ff_hot (schematic). What remains is set by the 11.6 us filter on the input source's gate line, which settles after the supply.
 
+**VREF_PRE kicked by 60 fC on the extracted core.** On the schematic a 60 fC hit moved VREF_PRE by 1.1 to 3.0 mV, but on the extracted core by 8.4 mV at ss_cold and 11.0 mV at tt (overload bench; row at most 5 mV), because the drawn core puts about 28 fF of wiring between OUT and VREF_PRE and OUT falls by 0.5 V. VREF_PRE sits behind 100 kOhm with 2 pF. Fix: 10 pF on VREF_PRE in the bias block; 2.1, 2.7 and 3.5 mV at ss_cold, tt and ff_hot on the extracted core (overload bench, with C1 3% larger in that trial).
+
+**Overload recovery at ss_cold on the extracted core.** The schematic recovers from 60 fC in 1.13, 2.07 and 1.19 us, the extracted core in 2.2 to 2.8 us at tt and ss_cold (overload bench). After the boost lets go, about 80 mV below VREF_PRE, the units carry the rest of the charge at their saturated current, and the extracted core's pole-zero tail (+0.36% at tt, +0.57% at ss_cold one microsecond after a 1 fC peak, pulse bench) keeps the shaper more than 5 mV from its rest while OUT is still tens of millivolts away. C1 3% larger brought the tail towards zero but left the recovery at 2.82 us at ss_cold; a lower boost threshold would reach into the 6 fC range of the low gain. The row stays open with its best figure.
+
 **Low-gain margin with a series resistor on Cf1.** Without compensation the low gain read 49 to 51 degrees with 2 pF on IN (loop bench, schematic). A zero resistor in series with Cf1, 25 to 200 kOhm of res_high_po, was tried first; no value brought the margin to 55 degrees, and the larger ones lowered it. Fix: 0.4 pF on OUT, switched in with Cf1, 67 to 68 degrees at the three corners.
 
 ## Shaper
@@ -140,6 +144,14 @@ Stage 2's gain of two carried stage 1's offset twice and its own twice, and its 
 **Layout rule faults of the three-unit reset.** The kit's via1 adds 0.05 um of metal1 either side, which brought the unit outputs' vias 0.1 um from the tail switches' gate columns (the vias now sit 0.06 um outwards on their strips). A metal2 tie from each mirror ring to the VSS rail left a 0.12 um notch to the nearest row track (the rows' VSS tracks now run on to the rail themselves). Two via2 drops 0.54 um apart on a 0.3 um metal3 column left notches (columns are 0.4 um). The gain_hi via beside the VDD rail came closer than 0.3 um to it and was under the metal3 minimum area, unit 2's output via came 0.08 um from a metal2 jump of the replica's stacks, both contacts of the 1 um compensation switch sat at one height 0.12 um apart, and the unused gate pads of both compensation switches were under the metal1 minimum area. Each was mended in the script.
 
 **FB to OUT wiring of 9.2 fF.** The first extraction of the new core put 9.2 fF between FB and OUT, against 6.2 fF in the previous layout, which acts as extra Cf. The FB riser ran 7 um beside OUT for about 100 um, the unit row's FB track lay next to a gap that carried OUT, and a dummy tied to FB sat under the OUT line. Fix: FB crosses to x 45.5 in the reserved band, the unit row's dummy is on VDD, the pair array's rows take their a and b gates on alternate sides so that each gap between rows carries only OUT or only VREF_PRE, and FB runs on the track beside VREF_PRE. FB to OUT is 7.7 fF (signoff extract). The same changes took OUT to VREF_PRE from 40.8 to 28.0 fF, and putting the replica's sources on the track beside OUT took OUT to pz_mirror from 18.4 to 7.3 fF.
+
+**Metal2 notches at the replica's tail column (final reset).** With the mirror redrawn, the pz_tail column first dropped onto the pair's source tracks at x 8.0, 0.275 um from each row's first source via. The via1 and via2 pads differ in height, so both decks saw a metal2 notch under 0.14 um in every replica row. Fix: the column is clear of the pair's vias, at x 3.0 beside the pair's ring.
+
+**Metal3 under its minimum area (final reset).** The FB drop in the mirror's unit row and the via stack that takes gain_hi down to unit 3's tail switch left metal3 pads under 0.24 um2. Fix: a metal3 pad at each.
+
+**Trimmed bottom plate of the feedback capacitors.** To take wiring off FB to OUT, the common OUT bottom plate of the feedback capacitors was trimmed back beside the FB riser. Both decks refused the gaps that this opened between the plates (KLayout capm.2b, Magic capm.11). Fix: the plate stays whole, and the riser sits midway between it and the compensation capacitor (x 31.0 instead of 30.8), which takes 0.07 fF off FB to OUT.
+
+**IN beside OUT.** The start-up assist's IN line first left the input device's gate spine at its top, under OUT's metal4 path to the compensation capacitor, and took IN to OUT from 0.26 to 0.39 fF, which acts as Cf. Fix: the line leaves from the middle of the spine, and IN to OUT is 0.32 fF (signoff extract).
 
 
 ## Test-mode sequencer
