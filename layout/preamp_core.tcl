@@ -256,8 +256,9 @@ rect m3 [expr {$cf_x - 3.355}] [expr {$cf_low - 2.625}] [expr {$cf_x + 3.355}] [
 rect m2 [expr {[strip_x $cascode 1] - 0.2}] [expr {$row2_y - 9.6}] [expr {$cf_x - 1.9}] [expr {$row2_y - 6.6}]
 via2_fill [expr {$cf_x - 3.2}] [expr {$row2_y - 9.55}] [expr {$cf_x - 2.0}] [expr {$row2_y - 6.65}]
 
-# FB riser right of the plates, joined to both top plates of cf
-set fb_x 30.8
+# FB riser right of the plates, midway to the compensation capacitor, joined to both top
+# plates of cf
+set fb_x 31.0
 foreach y [lrange $caps 0 1] {
     rect m4 [expr {$cf_x + 2.5}] [expr {$y - 0.5}] [expr {$fb_x + 0.4}] [expr {$y + 0.5}]
 }
@@ -454,17 +455,33 @@ via2 $gain_hi_x $gain_hi_y
 via3 $gain_hi_x $gain_hi_y
 rect m3 [expr {$gain_hi_x - 0.25}] [expr {$gain_hi_y - 0.3}] [expr {$gain_hi_x + 0.25}] [expr {$gain_hi_y + 0.3}]
 
-# band for the reset's slow leakage path and the start-up assist, x 2.5 to 47.5. only OUT,
-# FB and gain_hi cross it, on m4
-set band_low 61.0
-set band_high 91.0
+# reset periphery above row 2. FB, OUT and IN reach it on m4 in the channel below it, FB
+# lowest, so that OUT passes above the end of FB's riser to the block's own OUT column
+source layout/preamp_reset_aux.tcl
+set aux_x 2.0
+set aux_y 62.0
+set aux [draw_reset_aux $aux_x $aux_y]
+set band_high [expr {$aux_y + [dict get $aux height]}]
+proc landing {net} {
+    global aux
+    lassign [dict get $aux $net] layer x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# its supply straps onto the rails
+lassign [dict get $aux VSS] layer x1 y1 x2 y2
+rect m2 [lindex $vss_rail 0] $y1 $x1 $y2
+via2_fill [expr {[lindex $vss_rail 0] + 0.1}] [expr {$y1 + 0.05}] [expr {[lindex $vss_rail 1] - 0.1}] [expr {$y2 - 0.05}]
+lassign [dict get $aux VDD] layer x1 y1 x2 y2
+rect m2 $x2 $y1 [lindex $vdd_rail 1] $y2
+via2_fill [expr {[lindex $vdd_rail 0] + 0.1}] [expr {$y1 + 0.05}] [expr {[lindex $vdd_rail 1] - 0.1}] [expr {$y2 - 0.05}]
 
 # replica and unit mirrors, 1/2 fingers on their own diffusion in one array of twelve
 # columns and seven rows with dummies on VSS round the border. the units take the middle
 # row, flanked by dummies
 set mirror_rows 7
 set mirror_half [expr {($mirror_rows - 1) / 2.0 * 2.09 + 1.285}]
-set mirror_y [expr {$band_high + 1.0 + $mirror_half}]
+set mirror_y [expr {$band_high + 1.5 + $mirror_half}]
 set mirror [device xmpzm sky130_fd_pr__nfet_01v8 $middle $mirror_y 1 2 12 $mirror_rows {doverlap 0 viagate 25 viagl 100 viagr 100}]
 set unit_row 3
 
@@ -477,14 +494,16 @@ proc mirror_kind {r c} {
     return [expr {($r + $fold) % 2 ? "o" : "m"}]
 }
 
-# column positions
-set pz_x 4.5
+# column positions. VREF_PRE, FB and IB_GF rise straight from the block's landings, PZ
+# after a step clear of the pair's drain vias
+set pz_x 40.73
 set pz_mirror_x 5.5
-set vref_x 6.5
-set pz_tail_x 7.5
+set vref_x [lindex [landing VREF_PRE] 0]
+set pz_tail_x 3.0
+set ib_gf_x [lindex [landing IB_GF] 0]
 set unit_x {10.0 35.7 27.15}
-set umir_x {14.0 38.0 28.5}
-set fb_top_x 45.5
+set umir_x {14.0 36.5 28.5}
+set fb_top_x [lindex [landing FB] 0]
 set vdd_x 25.9
 
 # mirror rows
@@ -540,6 +559,7 @@ for {set r 0} {$r < $mirror_rows} {incr r} {
 }
 set unit_mirror_y [row_y $mirror $unit_row]
 draw_tracks
+
 # replica and unit pairs in one n-well on VDD, 2/4 fingers each on its own diffusion, so
 # that a unit's finger sees what a replica finger sees. dummies on VDD round the border and
 # in two spare corners
@@ -642,28 +662,60 @@ via1 $pair_right $pair_y 0.26 2.0
 rect m2 $pair_right [expr {$pair_y - 1.0}] [lindex $vdd_rail 1] [expr {$pair_y + 1.0}]
 via2_fill [expr {[lindex $vdd_rail 0] + 0.1}] [expr {$pair_y - 0.95}] [expr {[lindex $vdd_rail 1] - 0.1}] [expr {$pair_y + 0.95}]
 
-# columns between the pair and the mirrors
+# columns from the block through the mirrors to the pair
 set last [row_y $pair 7]
-column $pz_x [expr {[row_y $mirror 1] + 0.25}] [expr {$last + 0.65}]
+set step [expr {$band_high + 0.75}]
+lassign [landing PZ] x y
+column $x $y $step
+rect m3 [expr {min($x, $pz_x) - 0.2}] [expr {$step - 0.2}] [expr {max($x, $pz_x) + 0.2}] [expr {$step + 0.2}]
+column $pz_x $step [expr {$last + 0.65}]
 column $pz_mirror_x [expr {[row_y $mirror 1] - 0.775}] $last
-column $vref_x [expr {[pad_top $pair 1]}] [expr {[pad_top $pair 7]}]
+column $vref_x [lindex [landing VREF_PRE] 1] [pad_top $pair 7]
 tag VREF_PRE metal3 $vref_x $pair_y
 tag PZ metal3 $pz_x [expr {([dict get $mirror top] + [dict get $pair bottom]) / 2.0}]
 column $out_x [pad_bottom $pair 1] [pad_bottom $pair 7]
 foreach x $umir_x { column $x [expr {$unit_mirror_y - 0.775}] $row4 0.3 }
 rect m3 [expr {$fb_top_x - 0.3}] [expr {$row4 - 0.95}] [expr {$fb_top_x + 0.3}] [expr {$row4 - 0.35}]
 
-# OUT and FB risers. FB crosses to the right in the reserved band, away from OUT
+# OUT up the left edge of the capacitors, along the channel under the block and through
+# the block's own OUT column, then over the mirrors to the pair
+set out_low [expr {$aux_y - 0.8}]
+lassign [landing OUT] out_aux_x out_aux_y
+rect m4 [expr {$out_x - 0.3}] [expr {[lindex $caps 0] - 2.4}] [expr {$out_x + 0.3}] [expr {$out_low + 0.3}]
+rect m4 [expr {$out_x - 0.3}] [expr {$out_low - 0.3}] [expr {$out_aux_x + 0.3}] [expr {$out_low + 0.3}]
+rect m4 [expr {$out_aux_x - 0.3}] [expr {$out_low - 0.3}] [expr {$out_aux_x + 0.3}] [expr {$aux_y + 1.3}]
+via3 $out_aux_x [expr {$aux_y + 1.0}]
+via3 $out_aux_x $out_aux_y
+rect m4 [expr {$out_aux_x - 0.3}] [expr {$out_aux_y - 0.3}] [expr {$out_aux_x + 0.3}] [expr {$step + 0.3}]
+rect m4 [expr {$out_x - 0.3}] [expr {$step - 0.3}] [expr {$out_aux_x + 0.3}] [expr {$step + 0.3}]
 set y [pad_bottom $pair 1]
-rect m4 [expr {$out_x - 0.3}] [expr {[lindex $caps 0] - 2.4}] [expr {$out_x + 0.3}] [expr {$y + 0.3}]
+rect m4 [expr {$out_x - 0.3}] [expr {$step - 0.3}] [expr {$out_x + 0.3}] [expr {$y + 0.3}]
 via3 $out_x $y
-set y [expr {$band_low + 1.0}]
+tag OUT metal4 $out_x [expr {$row2_y + 11.3}]
+
+# FB up between the capacitors, right above row 2 and up the block's right edge onto its
+# FB column, then on to the units' mirror row and the pair
+set y [lindex $vdd_line 1]
 rect m4 [expr {$fb_x - 0.4}] $fb_low [expr {$fb_x + 0.4}] [expr {$y + 0.4}]
 rect m4 [expr {$fb_x - 0.4}] [expr {$y - 0.4}] [expr {$fb_top_x + 0.4}] [expr {$y + 0.4}]
 rect m4 [expr {$fb_top_x - 0.4}] [expr {$y - 0.4}] [expr {$fb_top_x + 0.4}] [expr {$row4 - 0.35}]
+via3 {*}[landing FB]
 tag FB metal4 $fb_x [expr {($fb_low + $fb_high) / 2.0}]
-tag OUT metal4 $out_x [expr {$row2_y + 11.3}]
 
+# IN from the middle of the input device's gate spine, up over the input cascode, along
+# the channel and over the block to the start-up assist's drain. it leaves the spine at the
+# middle because from the top it ran under OUT's path to the compensation capacitor
+set in_x 11.0
+set in_block_x [expr {$aux_x + 18.5}]
+lassign [landing IN] in_aux_x in_aux_y
+set y $input_y
+via3 $middle $y
+rect m4 $in_x [expr {$y - 0.2}] $middle [expr {$y + 0.2}]
+rect m4 [expr {$in_x - 0.2}] [expr {$y - 0.2}] [expr {$in_x + 0.2}] [expr {$out_low + 0.2}]
+rect m4 [expr {$in_x - 0.2}] [expr {$out_low - 0.2}] [expr {$in_block_x + 0.2}] [expr {$out_low + 0.2}]
+rect m4 [expr {$in_block_x - 0.2}] [expr {$out_low - 0.2}] [expr {$in_block_x + 0.2}] [expr {$in_aux_y + 0.2}]
+rect m4 [expr {$in_block_x - 0.2}] [expr {$in_aux_y - 0.2}] [expr {$in_aux_x + 0.2}] [expr {$in_aux_y + 0.2}]
+via3 $in_aux_x $in_aux_y
 
 # tail block: every tail stack in one array of ten 1/4 fingers a row, two stacks a row from
 # a middle VDD strip, each with its 1/0.5 switch at the row's end, between two rows of the
@@ -754,6 +806,11 @@ foreach d $diodes stack_row {0 11} side {-1 1} {
     }
 }
 tag IB_GF metal2 $middle [row_y [lindex $diodes 0] 0]
+
+# IB_GF from the block straight up to the lower plate
+set y [row_y [lindex $diodes 0] 0]
+column $ib_gf_x [lindex [landing IB_GF] 1] $y
+via2 $ib_gf_x $y
 
 # diode rows: drains onto the plates, VDD strips to the ring and the middle one on to the
 # stacks' middle strip

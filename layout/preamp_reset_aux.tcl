@@ -509,9 +509,14 @@ proc draw_reset_aux {x0 y0} {
     rect m2 $x0 $y0 [expr {$x0 + $width}] $vss_high
 
     set landings [dict create width $width height $height]
-    foreach net {FB OUT IN PZ VREF_PRE IB_GF} x [list $fb $out $in $pz $vref $ib_gf] {
+    foreach net {FB OUT PZ VREF_PRE IB_GF} x [list $fb $out $pz $vref $ib_gf] {
         dict set landings $net [list metal3 [expr {$x - 0.2}] [expr {$top - 0.4}] [expr {$x + 0.2}] $top]
     }
+
+    # IN arrives from below, so it lands at the lower end of its column, on xmlift's drain
+    set y [row_y $lift 0]
+    dict set landings IN [list metal3 [expr {$in - 0.2}] [expr {$y - 0.2}] [expr {$in + 0.2}] [expr {$y + 0.2}]]
+
     dict set landings VDD [list metal2 $x0 $vdd_low [expr {$x0 + $width}] $top]
     dict set landings VSS [list metal2 $x0 $y0 [expr {$x0 + $width}] $vss_high]
     return $landings

@@ -141,6 +141,14 @@ Stage 2's gain of two carried stage 1's offset twice and its own twice, and its 
 
 **FB to OUT wiring of 9.2 fF.** The first extraction of the new core put 9.2 fF between FB and OUT, against 6.2 fF in the previous layout, which acts as extra Cf. The FB riser ran 7 um beside OUT for about 100 um, the unit row's FB track lay next to a gap that carried OUT, and a dummy tied to FB sat under the OUT line. Fix: FB crosses to x 45.5 in the reserved band, the unit row's dummy is on VDD, the pair array's rows take their a and b gates on alternate sides so that each gap between rows carries only OUT or only VREF_PRE, and FB runs on the track beside VREF_PRE. FB to OUT is 7.7 fF (signoff extract). The same changes took OUT to VREF_PRE from 40.8 to 28.0 fF, and putting the replica's sources on the track beside OUT took OUT to pz_mirror from 18.4 to 7.3 fF.
 
+**Metal2 notches at the replica's tail column (final reset).** With the mirror redrawn, the pz_tail column first dropped onto the pair's source tracks at x 8.0, 0.275 um from each row's first source via. The via1 and via2 pads differ in height, so both decks saw a metal2 notch under 0.14 um in every replica row. Fix: the column is clear of the pair's vias, at x 3.0 beside the pair's ring.
+
+**Metal3 under its minimum area (final reset).** The FB drop in the mirror's unit row and the via stack that takes gain_hi down to unit 3's tail switch left metal3 pads under 0.24 um2. Fix: a metal3 pad at each.
+
+**Trimmed bottom plate of the feedback capacitors.** To take wiring off FB to OUT, the common OUT bottom plate of the feedback capacitors was trimmed back beside the FB riser. Both decks refused the gaps that this opened between the plates (KLayout capm.2b, Magic capm.11). Fix: the plate stays whole, and the riser sits midway between it and the compensation capacitor (x 31.0 instead of 30.8), which takes 0.07 fF off FB to OUT.
+
+**IN beside OUT.** The start-up assist's IN line first left the input device's gate spine at its top, under OUT's metal4 path to the compensation capacitor, and took IN to OUT from 0.26 to 0.39 fF, which acts as Cf. Fix: the line leaves from the middle of the spine, and IN to OUT is 0.32 fF (signoff extract).
+
 
 ## Test-mode sequencer
 
