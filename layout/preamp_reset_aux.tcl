@@ -516,6 +516,7 @@ proc draw_reset_aux {x0 y0} {
     # IN arrives from below, so it lands at the lower end of its column, on xmlift's drain
     set y [row_y $lift 0]
     dict set landings IN [list metal3 [expr {$in - 0.2}] [expr {$y - 0.2}] [expr {$in + 0.2}] [expr {$y + 0.2}]]
+
     dict set landings VDD [list metal2 $x0 $vdd_low [expr {$x0 + $width}] $top]
     dict set landings VSS [list metal2 $x0 $y0 [expr {$x0 + $width}] $vss_high]
     return $landings
