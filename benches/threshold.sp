@@ -36,7 +36,7 @@ xload hit vdd hitload
 
 .control
 save v(hit) v(vthp_s) v(vthn_s) v(xdut.sho)
-tran 1n 29u 0 5n
+tran 1n 29u 0 20n
 let reference = v(vthn_s)[0]
 let above = v(hit) gt 0.9
 let count = length(above)

@@ -115,7 +115,7 @@ def configuration(netlist):
 
 def simulate(config, out):
     run(["signoff", "sim", config, "pulse", "--corner", CORNERS, "--at", f"cdet={STRIPS}",
-         "--samples", "0", "-j", "2", "--out", out])
+         "--samples", "0", "-j", "6", "--out", out])
     values = {}
     with open(os.path.join(ROOT, out, "spec", "values.csv")) as handle:
         for row in csv.DictReader(handle):

@@ -12,11 +12,12 @@ The channel reads one strip of a silicon microstrip tracker on SKY130 (sky130A).
  strip   IN             |     +----------------+  +--------------+  +-----------+  +------------+
  Cd, Rs --o-------------+-----| preamp_core    |->| shaper_cr    |->| threshold |=>| comparator |--> HIT
                               |  (drawn)       |  |  follower, C1|  | cascoded  |  +------------+
-                              | Cf 100 fF      |  | shaper_lp    |  | diff. out |
+                              | Cf 100/150 fF  |  | shaper_lp    |  | diff. out |
                               | reset, replica |=>|  PZ into sum |  +-----------+
                               | preamp_load    |  | CR-RC2       |
-                              +----------------+  +--------------+
-            bias: constant-gm reference, start-up, mirrors, VREF_PRE string,
+                              +-------^--------+  +--------------+
+ GAIN_LO -----------------------------+
+            bias: constant-gm reference, the reset's 1/R reference, start-up, mirrors, VREF_PRE string,
                   VBL ladder with separate filtered lines VBL_SH and VBL_THR ---> every block
 
  tester clock 40 MHz --> sequencer: start, n_strobes --> TP_STROBE;  HIT --> hits, busy, done
@@ -32,16 +33,40 @@ The channel reads one strip of a silicon microstrip tracker on SKY130 (sky130A).
 | VINJ_HI, VINJ_LO | input | 0 to 0.5 V; the injected charge is Cinj (VINJ_HI - VINJ_LO) | 10 kohm with 100 nF at the pin |
 | TP_STROBE | input | CMOS; +Q is injected on the rising edge and -Q on the falling edge | 50 ohm, 1 ns edges |
 | TP_EN | input | CMOS, high enables the pulser | 50 ohm |
+| GAIN_LO | input | CMOS, high selects the low gain (Cf of 150 fF) | logic level behind 50 ohm, low in every bench but the low-gain and loop benches |
 | VDD | supply | 1.62 to 1.98 V | |
 | VSS | ground | taps the substrate | |
 
-VTHP and VTHN set the threshold above the shaper baseline in the shaper's own volts, so a threshold of q fC is q times the channel's gain (118 mV/fC at tt). Both pins are referred to VDD/4, which keeps the threshold pairs in their common-mode range over the supply range. The threshold circuit steers fully at about 4 fC of signal, so thresholds above that charge are not held.
+VTHP and VTHN set the threshold above the shaper baseline in the shaper's own volts, so a threshold of q fC is q times the channel's gain (114 mV/fC at tt). Both pins are referred to VDD/4, which keeps the threshold pairs in their common-mode range over the supply range. The threshold circuit steers fully at about 4 fC of signal, so thresholds above that charge are not held.
 
 ## Operation
 
-A charge Q on IN gives a step of Q/Cf at the preamplifier output, which the reset transconductor returns to VREF_PRE with a time constant near 1 us. The shaper's first stage differentiates the step through C1 and integrates it, and a replica of the reset transconductor, ten times its size and fed from the same bias, cancels the reset's decay at the first stage's summing node, so the shaped pulse is unipolar. The first stage carries the mid-band gain, and the second stage is a unity-gain Sallen-Key low-pass. The shaper output rests at VBL (about VDD/4) and peaks about 90 ns after the charge at tt.
+A charge Q on IN gives a step of Q/Cf at the preamplifier output, which the reset transconductor returns to VREF_PRE with a time constant of 0.68 us at tt, 1.0 us at ss_cold and 0.44 us at ff_hot (model bench). The shaper's first stage differentiates the step through C1 and integrates it, and a replica of the reset transconductor, ten times its size and fed from the same bias, cancels the reset's decay at the first stage's summing node, so the shaped pulse is unipolar. The first stage carries the mid-band gain, and the second stage is a unity-gain Sallen-Key low-pass. The shaper output rests at VBL (about VDD/4) and peaks about 90 ns after the charge at tt.
 
 The threshold circuit compares the shaper output with VBL and the threshold pair with each other. Its differential output drives a continuous-time comparator with about 2.6 mV of hysteresis (model bench, difference of the two trip points), so HIT is clean for slow pulses near threshold. HIT can be shorter than 25 ns near threshold, which the sequencer allows for.
+
+## Gain modes, leakage, power-up and overload
+
+With GAIN_LO high a third 50 fF MIM unit (Cf1) joins the two units of Cf, and a third reset unit switches in beside the other two, so gf grows with Cf by exactly 3/2 and the pole-zero replica matches in both gains. The gain is then 0.672 to 0.675 (lowgain bench, make test run of 2026-12-23) of the high gain. A 0.4 pF MIM capacitor switches onto OUT with Cf1 and keeps the preamplifier's margin with only the backplane's 2 pF on IN. In high gain Cf1 and that capacitor are shorted onto OUT.
+
+The reset's units run in weak inversion from IB_GF, which a beta multiplier in the bias block sets to n UT ln 8 over a poly resistor, so Cf/gf follows the RC product of the corner. A separate slow path takes strip leakage: a transconductor of about 1 nA compares OUT with VREF_PRE and drives a sink and a source on IN through two hold nodes, and neither conducts while OUT sits within about 5 mV of VREF_PRE, so the path adds no noise without leakage. The leakage moves the shaper's baseline through the pole-zero replica; the table gives that shift, which a baseline restorer would take out.
+
+At power-up a detector on OUT's upper rail lifts IN with about 0.5 uA, and a start-up boost sources up to 50 nA into IN while OUT sits more than about 35 mV above VREF_PRE. A hit that takes OUT more than about 75 mV below VREF_PRE turns on an overload boost, which adds current into IN and ten times that into the shaper's summing node, so the replica follows the faster recovery.
+
+Figures from the make test run of 2026-12-23, extracted core and schematic shaper, 20 pF strip.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Gain with GAIN_LO high over the high gain, 1 fC at 20 pF | 0.674 | 0.672 | 0.675 | lowgain |
+| Linearity 0.5 to 6 fC with GAIN_LO high (%) | 0.70 | 0.40 | 1.62 | lowgain |
+| Undershoot after 6 fC with GAIN_LO high (% of peak) | 0.00 | 0.00 | 0.00 | lowgain |
+| Preamplifier decay after 1 fC, Cf/gf (ns) | 684 | 1015 | 443 | model |
+| Gain change with +20 / -20 nA of leakage (%) | +0.08 / -0.02 | +0.15 / -0.08 | +0.25 / -0.06 | leakage |
+| Preamplifier output shift with +20 / -20 nA (mV) | -9.7 / +2.8 | -8.5 / +4.2 | -10.1 / +2.2 | leakage |
+| Shaper baseline shift per nA, +20 / -20 nA (mV/nA) | 0.83 / 0.24 | 0.65 / 0.32 | 0.94 / 0.21 | leakage |
+| Ready after the supply passes 90% (us) | 72 | 82 | 62 | startup |
+| Shaper back within 5 mV after 60 fC (us) | 2.37 | 2.99 | 1.91 | overload |
+| VREF_PRE moved by 60 fC (mV) | 2.7 | 2.1 | 3.5 | overload |
 
 ## Test mode
 
@@ -157,7 +182,7 @@ The ENC grows by about 29 e per pF of strip. At 30 pF and ff_hot it is 1045 e (m
 
 ## Power and area
 
-The channel draws 1.95 mW at tt from 1.8 V with no input (power row). The drawn preamplifier core covers 17379 um2 and is clean in DRC and LVS (signoff run of signoff/preamp_core.toml). The other analog blocks are not drawn. The sequencer was routed by the stock flow on sky130_fd_sc_hd in a die of 90 by 90 um. Its core of 6277 um2 holds 291 cells of 2281 um2, fill excluded, with 31 flip-flops, 77 tap cells and 37 buffers that the flow added to repair timing (flow bench of the make test run).
+The channel draws 1.95 mW at tt from 1.8 V with no input (power row). The drawn preamplifier core is a column of 49.6 by 197.5 um (9797 um2) and is clean in DRC and LVS (signoff run of signoff/preamp_core.toml on 2026-12-23). The other analog blocks are not drawn. The sequencer was routed by the stock flow on sky130_fd_sc_hd in a die of 90 by 90 um. Its core of 6277 um2 holds 291 cells of 2281 um2, fill excluded, with 31 flip-flops, 77 tap cells and 37 buffers that the flow added to repair timing (flow bench of the make test run).
 
 ![Drawn preamplifier core](preamp_core.png)
 
@@ -169,4 +194,6 @@ The channel draws 1.95 mW at tt from 1.8 V with no input (power row). The drawn 
 - The threshold circuit holds thresholds up to about a 4 fC pulse. The pulse bench's 4 fC run therefore records whether the comparator fired rather than holding it quiet.
 - ngspice has no periodic noise analysis and its devices are silent in a transient. Every ENC is an estimate from .noise, and the model's noise is scaled to it.
 - The stock flow's `make lvs` fails as installed on this machine, so the routed sequencer is not compared with its netlist. Its routing and antenna checks and its timing at the slow and fast corners are taken from the flow's own reports.
-- Nothing of the specification is unmet. signoff/pending lists anything still open.
+- Every row of the specification is met. One project row is open: the recovery after 60 fC at ss_cold on the extracted core (2.99 us against at most 2.5 us), which signoff/pending lists with its reason.
+- VREF_PRE carries 10 pF in the bias block, about 4900 um2 of MIM a channel, which the eight-channel block will have to place.
+- The shaper's baseline moves with strip leakage by up to 0.94 mV/nA (the table above); without a baseline restorer a threshold of 0.8 fC tolerates about 20 nA before the shift reaches a fifth of it.

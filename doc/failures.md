@@ -76,6 +76,8 @@ Each note gives what failed, its cause and the fix. Figures are from the schemat
 
 **Phase past +180 degrees in the Sallen-Key loop.** The second stage's loop keeps its positive feedback closed inside the probed loop, so its phase rises from 0 to about +240 degrees at the crossover. A margin taken as 180 plus the unwrapped phase would read 420 degrees. Fix: benches/loopgain.py takes the margin as 180 minus the magnitude of the wrapped phase, and rejects a loop whose gain is not positive at the lowest frequency.
 
+**Threshold bench four times slower with the new reset.** On the redrawn core a mismatch sample of the threshold bench took 89 s of CPU at tt, against 17 s before, and the 90 samples of the dispersion rows made CI overrun its 30 minutes. Fix: the bench's maximum step from 5 to 20 ns, 0.2 mV of ramp a step; the same sample reads -228.4 e against -230.8 e and takes 32 s.
+
 ## Optimisation sweep
 
 **The same ENC at 10, 20 and 30 pF.** The first run of optimise/sweep.py gave the 10 pF figure for all three strips. It ran the three strips in one ngspice session, and each `noise` command left its plot behind; the post step read the first noise plot, not the newest. Fix: `destroy all` before each strip, so that the only noise plot is the one just made. The sweep was run again whole (240 points, none failed).
