@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The extraction puts a plate-to-plate capacitor of about 2.5 fF beside each bare MIM unit, on top of the kit's own perimeter term, so Cf reads high and the gain at ff_hot with 10 pF moved by about 6% when it was removed.
      - medium
      - The gain is centred so that both ends of the strip range keep at least 3% margin to the gain row with and without those capacitors. `make fringe` (outside CI) runs the pulse bench at tt, ss_cold and ff_hot with 10, 20 and 30 pF on the extracted core with and without the 2.473 fF of each unit on FB to OUT and OUT to cf1, and writes doc/fringe.csv.
-     - {FRINGE}
+     - make fringe on the drawn core of 2026-12-23 (doc/fringe.csv, outside CI): without the 2.473 fF of each bare unit the gain rises by 3.8 to 5.4%, to 139.4 mV/fC at ff_hot with 10 pF (7.1% inside the upper limit), and with it the lowest is 97.0 mV/fC at ss_cold with 30 pF (7.7% inside the lower).
    * - R21
      - The replica pair and its mirror were drawn one row per device without dummies, and the reset's tail stack sat 107 um from the replica's tail array.
      - low

@@ -69,7 +69,7 @@ signoff's verdict on this run is SIGNOFF OPEN: the recovery after 60 fC at ss_co
 
 The model rows compare the model with the transistors of the same run, and the model's threshold scans recover the gain it was given within 0.47% and the ENC within 1.7% at the three corners (model bench of the same run). The sequencer's rows are taken once and stand under tt, and the flow times its own slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners in one run. The flow's `make lvs` fails as installed on this machine and is not run, so the routed sequencer is not compared with its netlist.
 
-The ends of the strip range bind: ff_hot with 10 pF gives the highest gain and the shortest peaking, ss_cold with 30 pF the lowest gain and the longest. In the same run the gain sits 11.9% below its upper limit at the first end (132.2 mV/fC) and 7.7% above its lower limit at the second (97.0 mV/fC), and the peaking 5.4% above 65 ns (68.5 ns) and 4.2% below 125 ns (119.8 ns). {FRINGE_README} The preamplifier's 10 to 90% rise at 30 pF is 25.2 ns at tt (pulse bench, same run).
+The ends of the strip range bind: ff_hot with 10 pF gives the highest gain and the shortest peaking, ss_cold with 30 pF the lowest gain and the longest. In the same run the gain sits 11.9% below its upper limit at the first end (132.2 mV/fC) and 7.7% above its lower limit at the second (97.0 mV/fC), and the peaking 5.4% above 65 ns (68.5 ns) and 4.2% below 125 ns (119.8 ns). Without the extraction's plate-to-plate capacitor of each MIM unit of Cf and Cf1 the gain rises by 3.8 to 5.4%, to 139.4 mV/fC at ff_hot with 10 pF, 7.1% inside its limit (`make fringe` on the same core, doc/fringe.csv). The preamplifier's 10 to 90% rise at 30 pF is 25.2 ns at tt (pulse bench, same run).
 
 The drawn core (`signoff run signoff/preamp_core.toml` in the same `.ci/run`) has no DRC error in the kit's KLayout deck or Magic's full rules, matches its schematic in netgen, is a column of 49.6 by 197.5 um (9797 um2), and gives a phase margin of 78.9, 79.3 and 79.1 deg at 10 pF at tt, ss_cold and ff_hot with its surroundings as schematics. doc/preamp_core.png shows it. The input device's source and gate paths, worked from the drawn geometry, are 0.15 and 0.59 ohm and stand in every channel bench (cells/preamp.sp).
 

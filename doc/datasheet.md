@@ -174,6 +174,8 @@ Every row at every corner from the last `make test` run, whose configurations ho
 | Preamplifier phase margin with a 10 pF strip, drawn core extracted, its surroundings schematic (cdet=10p) | at least 55 deg | 78.72 | 78.4 | 79.68 | drawn-core configuration: extracted core, other blocks schematic |
 <!-- end of results -->
 
+The three curves below come from `make curves` on the first release's drawn core (2026-12-22) and were not made again for the redrawn core.
+
 ![Shaped pulses at the three corners](pulses.png)
 
 ![ENC against strip capacitance](enc_strip.png)
