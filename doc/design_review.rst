@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The replica pair and its mirror were drawn one row per device without dummies, and the reset's tail stack sat 107 um from the replica's tail array.
      - low
      - Every reset unit device is one finger of the replica's kind, drawn inside the replica's arrays: the pair array is a point-symmetric checkerboard framed by dummies, the mirrors one array with dummies, and the units' tail stacks in the middle rows of the replica's tail array. Units 1 and 2 share the replica's centroid; unit 3, on only in low gain, straddles it.
-     - layout/preamp_core.tcl, DRC and LVS in signoff run of signoff/preamp_core.toml; the dispersion rows (425, 474 and 388 e at tt, ss_cold and ff_hot, 30 samples each).
+     - layout/preamp_core.tcl, DRC and LVS in signoff run of signoff/preamp_core.toml; the dispersion rows (423, 470 and 385 e at tt, ss_cold and ff_hot, 30 samples each).
    * - R22
      - 1 nA of strip leakage moved the shaper's baseline by 12.7 mV, and 10 nA stopped the channel: HIT stuck high at +10 nA, and at ss_cold the reset's 10 nA tail saturated with the preamplifier output at 0 V.
      - high
@@ -171,4 +171,4 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The dispersion row is taken at tt; at ss_cold the same 30 samples gave 529 e.
      - medium
      - The shaper's second stage is a unity-gain follower with stage 1 carrying the gain, the pairs and mirrors were sized for mismatch, and the threshold pair was enlarged, which brought the offset at the shaper output from about 8.7 to 5 mV rms before the new reset. A project row holds the dispersion at ss_cold and ff_hot.
-     - project row dispersion_corners (threshold bench, 30 fixed-seed samples at ss_cold and ff_hot) and the locked row at tt: 425, 474 and 388 e at tt, ss_cold and ff_hot, 30 samples each.
+     - project row dispersion_corners (threshold bench, 30 fixed-seed samples at ss_cold and ff_hot) and the locked row at tt: 423, 470 and 385 e at tt, ss_cold and ff_hot, 30 samples each.

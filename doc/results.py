@@ -9,6 +9,7 @@ import csv
 import datetime
 import json
 import os
+import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -113,6 +114,14 @@ def cell(points, corner):
     return " / ".join(number(value) for _, value in found)
 
 
+def strip_pf(where):
+    """The strip of a point such as 'cdet=20p' or 'cdet=2p gain_lo=1', in pF, for sorting."""
+    match = re.search(r"cdet=([0-9.]+)p", where)
+    if not match:
+        raise ResultError(f"no strip in point '{where}'")
+    return float(match.group(1))
+
+
 def section(configuration, folder):
     descriptions = read_table(folder)
     values = read_values(folder)
@@ -122,7 +131,7 @@ def section(configuration, folder):
     for (about, limit, unit), (name, points) in zip(descriptions, values.items()):
         wheres = {where.split(" ", 1)[1] for where, _, _ in points if " cdet=" in where}
         if wheres:
-            about = f"{about} ({' / '.join(sorted(wheres, key=lambda w: float(w.split('=')[1][:-1])))})"
+            about = f"{about} ({' / '.join(sorted(wheres, key=strip_pf))})"
         source = SOURCES.get(name, "drawn-core configuration: extracted core, other blocks schematic" if configuration == "preamp_core" else TRANSISTORS)
         limit_text = f"{limit} {unit}".strip()
         lines.append(f"| {about} | {limit_text} | " + " | ".join(cell(points, corner) for corner in CORNERS)

@@ -25,7 +25,7 @@ The preamplifier core (input device, cascodes, reset units with their leakage pa
 
 ## Results
 
-Every figure below comes from one run of `make test` on 2026-12-23 (`signoff run signoff/channel.toml`, from `.ci/run` on a fresh clone), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C), with the preamplifier core extracted from its layout and every other block a schematic. The strip is 20 pF behind 10 ohm unless a row says otherwise. signoff labels such a row "met on the schematic", because the run holds schematic blocks; each run's netlist under build/signoff/channel/spec/ holds the extracted core. The threshold bench of that run took its ramp with a 5 ns maximum step; the committed bench takes 20 ns (doc/failures.md).
+Every figure below comes from one run of `make test` on 2026-12-23 (`signoff run signoff/channel.toml`, from `.ci/run` on a fresh clone), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C), with the preamplifier core extracted from its layout and every other block a schematic. The strip is 20 pF behind 10 ohm unless a row says otherwise. signoff labels such a row "met on the schematic", because the run holds schematic blocks; each run's netlist under build/signoff/channel/spec/ holds the extracted core.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from one run of `make test` on 2026-12-23 (`signoff run
 | Undershoot after 4 fC (own row) | at most 3 % of the peak | 0 | 0 | 0 | met |
 | Kick of a firing comparator (own row) | at most 2 % of the 1 fC peak | 0.019 | 0.009 | 0.075 | met |
 | Linearity 0.5 to 4 fC, stretch | at most 3 % | 0.63 | 0.37 | 1.32 | met (stretch) |
-| Threshold dispersion, 30 mismatch samples (ss_cold, ff_hot: own row) | at most 500 e rms | 425 | 474 | 388 | met |
+| Threshold dispersion, 30 mismatch samples (ss_cold, ff_hot: own row) | at most 500 e rms | 423 | 470 | 385 | met |
 | Preamplifier phase margin, 10 / 20 / 30 pF | at least 55 deg | 78.9 / 84.3 / 86.7 | 79.3 / 84.7 / 87.1 | 79.1 / 84.4 / 86.9 | met |
 | Preamplifier phase margin, 2 pF (own row) | at least 55 deg | 64.5 | 65.0 | 64.9 | met |
 | Preamplifier phase margin with GAIN_LO high, 2 / 10 / 20 / 30 pF (own row) | at least 55 deg | 69.2 / 80.8 / 85.2 / 87.2 | 69.8 / 81.2 / 85.5 / 87.5 | 68.7 / 80.6 / 85.1 / 87.3 | met |
@@ -93,7 +93,7 @@ The input device, an nfet_01v8_lvt of 1500/0.4 um at 0.8 mA, was chosen by `make
     make fringe     # the pulse bench with and without the extraction's plate-to-plate capacitor of each MIM unit (not in CI): doc/fringe.csv
     make optimise   # the input-device noise sweep (not in CI): doc/optimise.csv, doc/enc_vs_w.png
 
-`make test` needs ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD, the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow) with GNU time, the SKY130 kit under PDK_ROOT (default /opt/pdk), Python 3 with pytest, numpy, scipy and PyYAML (`make optimise` and `make curves` also matplotlib), and `signoff`, the sign-off command installed on the machine, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints; it is not a sign-off. {CI_TIME}
+`make test` needs ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys and OpenROAD, the OpenROAD flow scripts under FLOW_HOME (default /opt/orfs/flow) with GNU time, the SKY130 kit under PDK_ROOT (default /opt/pdk), Python 3 with pytest, numpy, scipy and PyYAML (`make optimise` and `make curves` also matplotlib), and `signoff`, the sign-off command installed on the machine, which the project needs and does not contain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which `make test` prints; it is not a sign-off. A whole `.ci/run` on a fresh clone with an empty HOME took 29 min 51 s of wall time on 8 cores on 2026-12-23, installs included, with `make fringe` running beside it for its first nine minutes, and gave the figures of the Results section.
 
 ## Benches
 
