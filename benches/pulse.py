@@ -12,7 +12,7 @@ import sys
 
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wrdata import DataError, read  # noqa: E402
+from wrdata import DataError, read, run_post  # noqa: E402
 
 # these follow benches/pulse.sp
 CHARGE_FC = 1.0
@@ -197,15 +197,7 @@ def from_folder(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = from_folder(folder)
-    except DataError as error:
-        print(f"pulse.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+    return run_post(argv, "pulse.py", from_folder)
 
 
 if __name__ == "__main__":

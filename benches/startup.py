@@ -9,7 +9,7 @@ import sys
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pulse  # noqa: E402
-from wrdata import DataError, read  # noqa: E402
+from wrdata import DataError, read, run_post  # noqa: E402
 
 # these follow benches/startup.sp
 FIRST_PULSE = 92e-6
@@ -125,15 +125,7 @@ def from_folder(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        results = from_folder(folder)
-    except DataError as error:
-        print(f"startup.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+    return run_post(argv, "startup.py", from_folder)
 
 
 if __name__ == "__main__":

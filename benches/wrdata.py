@@ -1,6 +1,8 @@
 """Reader for ngspice wrdata files written with wr_singlescale and wr_vecnames."""
 
 import math
+import os
+import sys
 
 
 class DataError(Exception):
@@ -52,3 +54,16 @@ def read(path, names):
         else:
             vectors[name] = [row[where[0]] for row in rows]
     return scale, vectors
+
+
+def run_post(argv, script, from_folder):
+    """Print a bench's figures from its run folder (argv[1] or SIGNOFF_DIR); 1 on a data error."""
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = from_folder(folder)
+    except DataError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    return 0
