@@ -1,6 +1,8 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+# magic's rc file and signoff find the kit through it, so a shell without it still works
+export PDK_ROOT
 CONFIG := signoff/channel.toml
 CORE := signoff/preamp_core.toml
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
