@@ -166,7 +166,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - The default peaking's window is narrow, and one crossing left out read 64.55 ns.
      - medium
      - Not in this release: the crossings over every combination and the four peaking settings come with the restorer.
-     - later work (`make crossings` over the sixteen combinations and each setting's rows).
+     - later work (`make crossings` over the sixteen combinations and each setting's rows). The miss stands on this core: the peaking row fails at crossings of passives against transistors at both ends of the strip range, listed in signoff/pending.
    * - R32
      - The dispersion row is taken at tt; at ss_cold the same 30 samples gave 529 e.
      - medium

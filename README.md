@@ -25,7 +25,7 @@ The preamplifier core (input device, cascodes, reset units with their leakage pa
 
 ## Results
 
-Every figure below comes from one run of `make test` on 2026-12-23 (`signoff run signoff/channel.toml`, from `.ci/run` on a fresh clone), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C), with the preamplifier core extracted from its layout and every other block a schematic. The strip is 20 pF behind 10 ohm unless a row says otherwise. signoff labels such a row "met on the schematic", because the run holds schematic blocks; each run's netlist under build/signoff/channel/spec/ holds the extracted core.
+Every figure below comes from one run of `make test` on 2026-12-23 (`signoff run signoff/channel.toml`, from `.ci/run` on a fresh clone), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C), with the preamplifier core extracted from its layout and every other block a schematic. The strip is 20 pF behind 10 ohm unless a row says otherwise. The two start-up rows are taken on the startup bench's 100 us supply ramp; a faster supply ramp takes longer. signoff labels such a row "met on the schematic", because the run holds schematic blocks; each run's netlist under build/signoff/channel/spec/ holds the extracted core.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -50,8 +50,8 @@ Every figure below comes from one run of `make test` on 2026-12-23 (`signoff run
 | Gain change with +20 / -20 nA of strip leakage (own row) | within 5 % | +0.08 / -0.02 | +0.15 / -0.08 | +0.25 / -0.06 | met |
 | Preamplifier output above VSS / below VDD with 20 nA either way (own rows) | at least 400 / 300 mV | 741 / 1047 | 667 / 940 | 815 / 1153 | met |
 | Bias current after start-up over intended | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | met |
-| Bias settling after 90% of supply | at most 10 us | 1.10 | 2.50 | 0 (settled before) | met |
-| Ready after 90% of supply, every 2 fC pulse firing (own row) | at most 100 us | 72 | 82 | 62 | met |
+| Bias settling after a 100 us supply ramp passes 90% | at most 10 us | 1.10 | 2.50 | 0 (settled before) | met |
+| Ready after a 100 us supply ramp passes 90%, every 2 fC pulse firing (own row) | at most 100 us | 72 | 82 | 62 | met |
 | Recovery after 60 fC (own row) | at most 2.5 us | 2.37 | 2.99 | 1.91 | open at ss_cold (signoff/pending) |
 | 2 fC pulse 3 us after 60 fC fires (own row) | 1 hit | 1 | 1 | 1 | met |
 | VREF_PRE kick of 60 fC (own row) | at most 5 mV | 2.7 | 2.1 | 3.5 | met |
@@ -69,13 +69,13 @@ signoff's verdict on this run is SIGNOFF OPEN: the recovery after 60 fC at ss_co
 
 The model rows compare the model with the transistors of the same run, and the model's threshold scans recover the gain it was given within 0.47% and the ENC within 1.7% at the three corners (model bench of the same run). The sequencer's rows are taken once and stand under tt, and the flow times its own slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners in one run. The flow's `make lvs` fails as installed on this machine and is not run, so the routed sequencer is not compared with its netlist.
 
-The ends of the strip range bind: ff_hot with 10 pF gives the highest gain and the shortest peaking, ss_cold with 30 pF the lowest gain and the longest. In the same run the gain sits 11.9% below its upper limit at the first end (132.2 mV/fC) and 7.7% above its lower limit at the second (97.0 mV/fC), and the peaking 5.4% above 65 ns (68.5 ns) and 4.2% below 125 ns (119.8 ns). Without the extraction's plate-to-plate capacitor of each MIM unit of Cf and Cf1 the gain rises by 3.8 to 5.4%, to 139.4 mV/fC at ff_hot with 10 pF, 7.1% inside its limit (`make fringe` on the same core, doc/fringe.csv). The preamplifier's 10 to 90% rise at 30 pF is 25.2 ns at tt (pulse bench, same run).
+Among the three corners, the ends of the strip range bind: ff_hot with 10 pF gives the highest gain and the shortest peaking, ss_cold with 30 pF the lowest gain and the longest. In the same run the gain sits 11.9% below its upper limit at the first end (132.2 mV/fC) and 7.7% above its lower limit at the second (97.0 mV/fC), and the peaking 5.4% above 65 ns (68.5 ns) and 4.2% below 125 ns (119.8 ns). Without the extraction's plate-to-plate capacitor of each MIM unit of Cf and Cf1 the gain rises by 3.8 to 5.4%, to 139.4 mV/fC at ff_hot with 10 pF, 7.1% inside its limit (`make fringe` on the same core, doc/fringe.csv). The preamplifier's 10 to 90% rise at 30 pF is 25.2 ns at tt (pulse bench, same run).
 
 The drawn core (`signoff run signoff/preamp_core.toml` in the same `.ci/run`) has no DRC error in the kit's KLayout deck or Magic's full rules, matches its schematic in netgen, is a column of 49.6 by 197.5 um (9797 um2), and gives a phase margin of 78.9, 79.3 and 79.1 deg at 10 pF at tt, ss_cold and ff_hot with its surroundings as schematics. doc/preamp_core.png shows it. The input device's source and gate paths, worked from the drawn geometry, are 0.15 and 0.59 ohm and stand in every channel bench (cells/preamp.sp).
 
 Four planted faults, each a patch that signoff applies to a copy, must make their rows fail in every run: the first shaper stage's C2 sections drawn at half their length (gain row), the low-pass stage's second resistor at a tenth of its length, which moves the model's gain and peaking (peaking row), a dropped via in the drawn core's pole-zero mirror (LVS of the core), and the sequencer's hit capture cleared in the cycle after each strobe (sequencer testbench). The make test run above caught all four.
 
-The crossings that the three corners leave out were last run by `make crossings` on the first release's extracted core (doc/crossings.csv), not on this one; the crossings over every combination of process, passives, supply and temperature come with the next release's peaking settings.
+The crossings that the three corners leave out are run by `make crossings`; doc/crossings.csv holds its run on the first release's extracted core. On this core the peaking row is missed at crossings of passives against transistors at both ends of the strip range (signoff/pending). The crossings over every combination of process, passives, supply and temperature come with the next release's peaking settings.
 
 The input device, an nfet_01v8_lvt of 1500/0.4 um at 0.8 mA, was chosen by `make optimise` (doc/optimise.csv and doc/enc_vs_w.png, schematic, tt, 1.8 V, 27 C, before the follower and the replica were added). The reason stands beside the device in cells/preamp_core.sp.
 

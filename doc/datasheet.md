@@ -37,7 +37,7 @@ The channel reads one strip of a silicon microstrip tracker on SKY130 (sky130A).
 | VDD | supply | 1.62 to 1.98 V | |
 | VSS | ground | taps the substrate | |
 
-VTHP and VTHN set the threshold above the shaper baseline in the shaper's own volts, so a threshold of q fC is q times the channel's gain (114 mV/fC at tt). Both pins are referred to VDD/4, which keeps the threshold pairs in their common-mode range over the supply range. The threshold circuit steers fully at about 4 fC of signal, so thresholds above that charge are not held.
+VTHP and VTHN set the threshold above the shaper baseline in the shaper's own volts, so for a slow signal a threshold of q fC is q times the channel's gain (114 mV/fC at tt). A shaped pulse must exceed the threshold by a share that grows with it, so a single charge fires only above q fC, and a threshold in charge is set from a threshold scan with test pulses. Both pins are referred to VDD/4, which keeps the threshold pairs in their common-mode range over the supply range. The threshold circuit steers fully at about 4 fC of signal, so thresholds above that charge are not held.
 
 ## Operation
 
@@ -53,7 +53,7 @@ The reset's units run in weak inversion from IB_GF, which a beta multiplier in t
 
 At power-up a detector on OUT's upper rail lifts IN with about 0.5 uA, and a start-up boost sources up to 50 nA into IN while OUT sits more than about 35 mV above VREF_PRE. A hit that takes OUT more than about 75 mV below VREF_PRE turns on an overload boost, which adds current into IN and ten times that into the shaper's summing node, so the replica follows the faster recovery.
 
-Figures from the make test run of 2026-12-23, extracted core and schematic shaper, 20 pF strip.
+Figures from the make test run of 2026-12-23, extracted core and schematic shaper, 20 pF strip. A faster supply ramp takes longer.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ Figures from the make test run of 2026-12-23, extracted core and schematic shape
 | Gain change with +20 / -20 nA of leakage (%) | +0.08 / -0.02 | +0.15 / -0.08 | +0.25 / -0.06 | leakage |
 | Preamplifier output shift with +20 / -20 nA (mV) | -9.7 / +2.8 | -8.5 / +4.2 | -10.1 / +2.2 | leakage |
 | Shaper baseline shift per nA, +20 / -20 nA (mV/nA) | 0.83 / 0.24 | 0.65 / 0.32 | 0.94 / 0.21 | leakage |
-| Ready after the supply passes 90% (us) | 72 | 82 | 62 | startup |
+| Ready after a 100 us supply ramp passes 90% (us) | 72 | 82 | 62 | startup |
 | Shaper back within 5 mV after 60 fC (us) | 2.37 | 2.99 | 1.91 | overload |
 | VREF_PRE moved by 60 fC (mV) | 2.7 | 2.1 | 3.5 | overload |
 
@@ -103,7 +103,7 @@ A tester measures gain and noise without an external source by threshold scans. 
 
     f(Vth) = 1/2 erfc((Vth - mu) / (sqrt(2) sigma))
 
-where mu is the 50% point and sigma the width, both in mV. Two scans at charges q1 and q2 give the gain, (mu2 - mu1)/(q2 - q1), and the offset, mu1 - gain q1. The ENC is sigma over the gain, in electrons. model/scurve.py makes this fit with scipy, weighted by the binomial spread of each point, and refuses a scan that is garbled, rises with the threshold, never crosses 50% or does not converge.
+where mu is the 50% point and sigma the width, both in mV. Two scans at charges q1 and q2 give the gain, (mu2 - mu1)/(q2 - q1), and the offset, mu1 - gain q1. On the channel this is the gain at the discriminator for shaped pulses, which is lower than the shaper-output gain in the results, so it is not compared with the charge-sensitivity row. The ENC is sigma over the gain, in electrons. model/scurve.py makes this fit with scipy, weighted by the binomial spread of each point, and refuses a scan that is garbled, rises with the threshold, never crosses 50% or does not converge.
 
 The model bench runs such scans on the real-number model with the RTL of the sequencer, 25 thresholds over five sigmas either side of the expected 50% point at 1 fC and 3 fC, 100 strobes each, and fits them. The recovered figures are compared with the parameters that the model was given at the same corner in the table below. The recovered ENC reads slightly differently from the model's, because the comparator fires on the largest excursion of signal and noise within the window and not on their value at the peak.
 
@@ -111,7 +111,7 @@ The model bench runs such scans on the real-number model with the RTL of the seq
 
 ## Real-number model
 
-model/channel.sv is a real-number SystemVerilog model of the channel for long records such as threshold scans. A charge step enters a CR-RC2 filter whose time constant is half the corner's peaking time, with a second, slow exponential beside the differentiator whose weight gives the residual tail that the transistors show one microsecond after the peak. White charge noise through the same filter, from a seeded generator, is scaled to the corner's ENC. The comparator fires when the output exceeds the threshold less the falling-threshold trip point and releases below the threshold less the rising-threshold trip point. The reset's own decay is not modelled, because the shaper cancels it (review finding R17).
+model/channel.sv is a real-number SystemVerilog model of the channel for long records such as threshold scans. A charge step enters a CR-RC2 filter whose time constant is half the corner's peaking time, with a second, slow exponential beside the differentiator whose weight gives the residual tail that the transistors show one microsecond after the peak. White charge noise through the same filter, from a seeded generator, is scaled to the corner's ENC. The comparator fires when the output exceeds the threshold less the falling-threshold trip point and releases below the threshold less the rising-threshold trip point. The model's comparator has no delay, so its scans give the shaper-output gain, higher than the channel's own scans give. The reset's own decay is not modelled, because the shaper cancels it (review finding R17).
 
 The model takes every parameter from short transistor runs at the corner (model/blocks.sp on that corner's netlist, with the drawn core extracted): a 1 fC pulse for gain, peaking time and tail, the preamplifier's decay in the same run, .noise for the ENC, and a slow threshold ramp down and up at zero signal for the two trip points. It then gives the peak for 3 fC as the mean of 128 noisy pulses, which the model_agreement row compares with a 3 fC transistor run.
 
@@ -135,7 +135,7 @@ The model takes every parameter from short transistor runs at the corner (model/
 
 ## Results
 
-Every row at every corner from the last `make test` run, whose configurations hold the drawn preamplifier core extracted from its layout (capacitance only) and every other block as a schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The strip is 20 pF unless a row names its strips, whose figures are given in that order. signoff words a row on such a run as "met on the schematic", because the run contains schematic blocks. Rows of the logic are taken once and stand under tt.
+Every row at every corner from the last `make test` run, whose configurations hold the drawn preamplifier core extracted from its layout (capacitance only) and every other block as a schematic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C). The strip is 20 pF unless a row names its strips, whose figures are given in that order. signoff words a row on such a run as "met on the schematic", because the run contains schematic blocks. Rows of the logic are taken once and stand under tt. The bias settling and the time until every 2 fC pulse fires are taken after a 100 us supply ramp passes 90%; a faster supply ramp takes longer.
 
 <!-- results: generated by doc/results.py from the make test run of 2026-12-23, build/signoff/*/spec/values.csv -->
 | Row | Limit | tt | ss_cold | ff_hot | From |
@@ -211,6 +211,6 @@ The channel draws 1.95 mW at tt from 1.8 V with no input (power row). The drawn 
 - The threshold circuit holds thresholds up to about a 4 fC pulse. The pulse bench's 4 fC run therefore records whether the comparator fired rather than holding it quiet.
 - ngspice has no periodic noise analysis and its devices are silent in a transient. Every ENC is an estimate from .noise, and the model's noise is scaled to it.
 - The stock flow's `make lvs` fails as installed on this machine, so the routed sequencer is not compared with its netlist. Its routing and antenna checks and its timing at the slow and fast corners are taken from the flow's own reports.
-- Every row of the specification is met. One project row is open: the recovery after 60 fC at ss_cold on the extracted core (2.99 us against at most 2.5 us), which signoff/pending lists with its reason.
+- Every row of the specification is met at the three corners. At crossings of passives against transistors the peaking row is missed at both ends of the strip range (signoff/pending). One project row is open: the recovery after 60 fC at ss_cold on the extracted core (2.99 us against at most 2.5 us), which signoff/pending lists with its reason.
 - VREF_PRE carries 10 pF in the bias block, about 4900 um2 of MIM a channel, which the eight-channel block will have to place.
 - The shaper's baseline moves with strip leakage by up to 0.94 mV/nA (the table above); without a baseline restorer a threshold of 0.8 fC tolerates about 20 nA before the shift reaches a fifth of it.
